@@ -1,0 +1,16 @@
+* ============================================================================
+* next_stage.spice    input of a second filter section, bench load
+* ============================================================================
+* A second section's own bias, sources and regulated input, with a compound
+* diode standing in for its core input. ia_probe carries that section's IA,
+* which the benches read to scale their stimulus to the corner.
+
+.subckt next_stage vdd vss in ia_probe
+Xbias    vdd vss vdd vss vss vbp vbpc vbnc lf_bias
+Xsrc     vdd vbp vbpc spare spare spare spare ia_in ia_probe i_reg lf_src
+Xin      vdd vss in ia_in i_reg core_in vdd vss lf_in
+XQt      core_in core_in mid vss lf_core_j8
+XQb      mid    mid    lift   vss lf_core_j8
+XQl      lift   lift   vss    vss lf_core_j8
+Vspare   spare  vss    1.5
+.ends next_stage

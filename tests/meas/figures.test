@@ -1,0 +1,332 @@
+# ============================================================================
+# figures.test    tests of the bench figures and post-processing
+# ============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root meas figures.tcl]
+
+set post [file join $root meas post.tcl]
+
+# Offset plus sines, components as {amplitude frequency phase}
+proc sines {t offset components} {
+    lmap time $t {
+        set value $offset
+        foreach {amplitude freq phase} $components {
+            set value [expr {$value + $amplitude * sin(2.0 * $::pi * $freq * $time + $phase)}]
+        }
+        set value
+    }
+}
+
+# Held at final + step until release, then decays to final
+proc settling {t final step release tau} {
+    lmap time $t {
+        expr {$final + $step * exp(-max($time - $release, 0.0) / $tau)}
+    }
+}
+
+# Second-order Butterworth magnitude
+proc butterworth {freq corner} {
+    expr {1.0 / sqrt(1.0 + ($freq / $corner) ** 4)}
+}
+
+# ----------------------------------------------------------------------------
+# Raw files and post.tcl runs
+# ----------------------------------------------------------------------------
+
+# ngspice ascii raw layout
+proc rawText {t x} {
+    append text "Title: * figures.test\n" \
+        "Date: Thu Jan  1 00:00:00  1970\n" \
+        "Plotname: Transient Analysis\n" \
+        "Flags: real\n" \
+        "No. Variables: 2\n" \
+        "No. Points: [llength $t]\n" \
+        "Variables:\n" \
+        "\t0\ttime\ttime\n" \
+        "\t1\ti(vread)\tcurrent\n" \
+        "Values:\n"
+    set point 0
+    foreach time $t value $x {
+        append text [format " %d\t%.15e\n\t%.15e\n\n" $point $time $value]
+        incr point
+    }
+    return $text
+}
+
+# Empty folder for one post.tcl run
+proc benchFolder {name} {
+    set folder [scratchFile $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Returns {status stdout stderr}; an empty folder leaves SIGNOFF_DIR unset.
+proc runPost {folder args} {
+    set output [scratchFile [file tail $folder].stdout]
+    set errors [scratchFile [file tail $folder].stderr]
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    if {$folder ne ""} {
+        set ::env(SIGNOFF_DIR) $folder
+    }
+    set status 0
+    try {
+        exec [info nameofexecutable] $::post {*}$args >$output 2>$errors
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+        array set ::env $saved
+    }
+    return [list $status [readBytes $output] [readBytes $errors]]
+}
+
+# Lines of the form "name = value"
+proc figureLines {text} {
+    regexp -all -inline -line {^\s*\S+\s*=.*$} $text
+}
+
+# Figure of a successful run
+proc postFigure {folder bench name} {
+    lassign [runPost $folder $bench] status output errors
+    if {$status != 0} {
+        error "post.tcl $bench exited with $status: [string trim $errors]"
+    }
+    set lines [figureLines $output]
+    if {[llength $lines] != 1
+            || ![regexp {^(\S+) = (\S+)$} [lindex $lines 0] -> printed value]
+            || $printed ne $name} {
+        error "post.tcl $bench printed \"[string trim $output]\", expected one $name line"
+    }
+    return $value
+}
+
+# Failure without a printed figure
+proc postFailure {folder args} {
+    lassign [runPost $folder {*}$args] status output errors
+    list [expr {$status != 0}] [figureLines $output] [expr {[string trim $errors] ne ""}]
+}
+
+# ----------------------------------------------------------------------------
+# Bench waveforms
+# ----------------------------------------------------------------------------
+
+# Start-up transient before the windows
+proc startup {t x} {
+    lmap time $t value $x {expr {$value + 1e-6 * exp(-$time / 20e-6)}}
+}
+
+set channelTime [unevenGrid 0.0 2.65e-3 5300 51]
+set channelWave [startup $channelTime \
+    [sines $channelTime 50e-9 {20e-9 1e3 0.3 1e-9 32e3 1.1}]]
+
+# 1% second and 0.5% third harmonic
+set thdTime [unevenGrid 0.0 6.15e-3 6150 52]
+set thdWave [startup $thdTime \
+    [sines $thdTime 50e-9 {20e-9 1e3 0.2 0.2e-9 2e3 0.7 0.1e-9 3e3 1.9}]]
+set thdExpected [expr {20.0 * log10(sqrt(1e-4 + 0.25e-4))}]
+
+# Rises from zero to 0.5 ia, tau 8 us
+set ia 5e-8
+set wakeTau 8e-6
+set wakeTime [unevenGrid 0.0 400e-6 800 53]
+set wakeWave [settling $wakeTime [expr {0.5 * $ia}] [expr {-0.5 * $ia}] 5e-6 $wakeTau]
+set wakeExpected [expr {$wakeTau * log(0.5 * $ia / (0.01 * $ia)) * 1e6}]
+
+set toneFreqs {2000 5000 6500 8000 9500 11000 13000}
+
+# 64 points a period, four periods after 400 us, as the tones bench
+proc toneRun {freq corner} {
+    set t1 [expr {150e-6 + 250e-6 + 4.0 / $freq}]
+    set t [uniformGrid 0.0 $t1 [expr {round($t1 * 64 * $freq)}]]
+    list $t [sines $t 50e-9 [list [expr {5e-9 * [butterworth $freq $corner]}] $freq 0.4]]
+}
+
+# all tones of the tones bench in one 2.4 ms run, as that bench writes it
+proc toneSum {freqs corner} {
+    set t [uniformGrid 0.0 2.4e-3 12000]
+    set parts {}
+    set phase 0.4
+    foreach freq $freqs {
+        lappend parts [expr {5e-9 * [butterworth $freq $corner]}] $freq $phase
+        set phase [expr {$phase + 0.7}]
+    }
+    list $t [sines $t 50e-9 $parts]
+}
+
+# ----------------------------------------------------------------------------
+# figure::reject
+# ----------------------------------------------------------------------------
+
+test figures-1.1 "rejection of 20 nA at 1 kHz against 1 nA at 32 kHz" -body {
+    figure::reject $channelTime $channelWave 1e3 32e3 650e-6 2.65e-3
+} -match within -result [list [expr {20.0 * log10(20.0)}] 0.05]
+
+test figures-1.2 "larger high tone gives a negative rejection" -body {
+    set x [sines $channelTime 50e-9 {1e-9 1e3 0.3 20e-9 32e3 1.1}]
+    figure::reject $channelTime $x 1e3 32e3 650e-6 2.65e-3
+} -match within -result [list [expr {-20.0 * log10(20.0)}] 0.05]
+
+test figures-1.3 "missing high tone" -body {
+    set x [sines $channelTime 50e-9 {20e-9 1e3 0.3 0.0 32e3 1.1}]
+    figure::reject $channelTime $x 1e3 32e3 650e-6 2.65e-3
+} -returnCodes error -match glob -result {figure::reject: no output at*}
+
+test figures-1.4 "rejection window outside the data" -body {
+    figure::reject $channelTime $channelWave 1e3 32e3 650e-6 3.65e-3
+} -returnCodes error -match glob -result {*outside the data*}
+
+# ----------------------------------------------------------------------------
+# figure::cutoff
+# ----------------------------------------------------------------------------
+
+set tones [lmap freq $toneFreqs {
+    lassign [toneRun $freq 8e3] t x
+    list $freq $t $x 400e-6 [lindex $t end]
+}]
+
+test figures-2.1 "cutoff of a second-order Butterworth at 8 kHz" -body {
+    figure::cutoff $tones
+} -match relative -result {8e3 0.02}
+
+test figures-2.2 "cutoff does not depend on the order of the tones" -body {
+    set shuffled [lmap index {3 6 0 5 1 4 2} {lindex $tones $index}]
+    expr {[figure::cutoff $shuffled] == [figure::cutoff $tones]}
+} -result 1
+
+test figures-2.3 "cutoff from two tones" -body {
+    figure::cutoff [lrange $tones 0 1]
+} -returnCodes error -match glob -result {figure::cutoff: fewer than three tones}
+
+test figures-2.4 "tones that never fall 3 dB" -body {
+    set flat [lmap freq $toneFreqs {
+        lassign [toneRun $freq 1e6] t x
+        list $freq $t $x 400e-6 [lindex $t end]
+    }]
+    figure::cutoff $flat
+} -returnCodes error -match glob -result {*never falls below -3.0 dB*}
+
+# ----------------------------------------------------------------------------
+# figure::wake
+# ----------------------------------------------------------------------------
+
+# 25 nA step, tau 10 us, 0.5 nA band
+set t [unevenGrid 0.0 400e-6 1600 61]
+set expected [expr {10e-6 * log(25e-9 / 0.5e-9)}]
+
+test figures-3.1 "settling of an exponential from above" -body {
+    figure::wake $t [settling $t 50e-9 25e-9 5e-6 10e-6] 5e-6 0.5e-9 50e-6
+} -match relative -result [list $expected 0.01]
+
+test figures-3.2 "settling of an exponential from below" -body {
+    figure::wake $t [settling $t 50e-9 -25e-9 5e-6 10e-6] 5e-6 0.5e-9 50e-6
+} -match relative -result [list $expected 0.01]
+
+test figures-3.3 "both approaches settle alike" -body {
+    set above [figure::wake $t [settling $t 50e-9 25e-9 5e-6 10e-6] 5e-6 0.5e-9 50e-6]
+    set below [figure::wake $t [settling $t 50e-9 -25e-9 5e-6 10e-6] 5e-6 0.5e-9 50e-6]
+    expr {abs($above - $below) / $above}
+} -match within -result {0.0 1e-9}
+
+test figures-3.4 "settling is counted from the release" -body {
+    figure::wake $t [settling $t 50e-9 25e-9 25e-6 10e-6] 25e-6 0.5e-9 50e-6
+} -match relative -result [list $expected 0.01]
+
+# tau 1 ms: the last sample lies 1.7 nA from the tail mean
+test figures-3.5 "still outside the band at the end" -body {
+    figure::wake $t [settling $t 50e-9 100e-9 5e-6 1e-3] 5e-6 0.5e-9 50e-6
+} -returnCodes error -match glob -result {*outside the band at the last sample*}
+
+# ----------------------------------------------------------------------------
+# post.tcl benches
+# ----------------------------------------------------------------------------
+
+test figures-4.1 "post.tcl channel" -setup {
+    set folder [benchFolder channel]
+    writeBytes [file join $folder channel.raw] [rawText $channelTime $channelWave]
+} -body {
+    postFigure $folder channel reject_db
+} -match within -result [list [expr {20.0 * log10(20.0)}] 0.05]
+
+test figures-4.2 "post.tcl thd" -setup {
+    set folder [benchFolder thd]
+    writeBytes [file join $folder thd.raw] [rawText $thdTime $thdWave]
+} -body {
+    postFigure $folder thd thd_db
+} -match within -result [list $thdExpected 0.1]
+
+test figures-4.3 "post.tcl wake" -setup {
+    set folder [benchFolder wake]
+    writeBytes [file join $folder wake.raw] [rawText $wakeTime $wakeWave]
+    writeBytes [file join $folder ia.txt] "[format %e $ia]\n"
+} -body {
+    postFigure $folder wake settle_us
+} -match relative -result [list $wakeExpected 0.01]
+
+test figures-4.4 "post.tcl tones" -setup {
+    set folder [benchFolder tones]
+    writeBytes [file join $folder tones.raw] [rawText {*}[toneSum $toneFreqs 8e3]]
+} -body {
+    postFigure $folder tones f3db_khz
+} -match relative -result {8.0 0.02}
+
+# ----------------------------------------------------------------------------
+# post.tcl failures
+# ----------------------------------------------------------------------------
+
+foreach bench {channel thd wake tones} {
+    test figures-5.1-$bench "post.tcl $bench without raw files" -setup {
+        set folder [benchFolder empty]
+        writeBytes [file join $folder ia.txt] "[format %e $ia]\n"
+    } -body {
+        postFailure $folder $bench
+    } -result {1 {} 1}
+}
+
+foreach {bench time wave} [list channel $channelTime $channelWave \
+        thd $thdTime $thdWave wake $wakeTime $wakeWave] {
+    test figures-5.2-$bench "post.tcl $bench on a truncated raw file" -setup {
+        set folder [benchFolder truncated]
+        set text [rawText $time $wave]
+        writeBytes [file join $folder $bench.raw] \
+            [string range $text 0 [expr {[string length $text] / 2}]]
+        writeBytes [file join $folder ia.txt] "[format %e $ia]\n"
+    } -body {
+        postFailure $folder $bench
+    } -result {1 {} 1}
+}
+
+test figures-5.3 "post.tcl tones with the highest tone missing" -setup {
+    set folder [benchFolder missing]
+    writeBytes [file join $folder tones.raw] [rawText {*}[toneSum [lrange $toneFreqs 0 end-1] 8e3]]
+} -body {
+    postFailure $folder tones
+} -result {1 {} 1}
+
+test figures-5.4 "post.tcl wake without ia.txt" -setup {
+    set folder [benchFolder current]
+    writeBytes [file join $folder wake.raw] [rawText $wakeTime $wakeWave]
+} -body {
+    postFailure $folder wake
+} -result {1 {} 1}
+
+test figures-5.5 "post.tcl with an unknown bench" -setup {
+    set folder [benchFolder unknown]
+} -body {
+    postFailure $folder noise
+} -result {1 {} 1}
+
+test figures-5.6 "post.tcl without a bench" -setup {
+    set folder [benchFolder unknown]
+} -body {
+    postFailure $folder
+} -result {1 {} 1}
+
+test figures-5.7 "post.tcl without SIGNOFF_DIR" -body {
+    postFailure "" channel
+} -result {1 {} 1}
+
+removeScratch
+cleanupTests
