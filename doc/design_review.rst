@@ -29,7 +29,7 @@ The plan was reviewed before design work, and a second set of cases was raised l
      - An 80% tone from 100 MΩ ∥ 1 pF into a mirror input loses signal to the resistor and drives harmonics into it.
      - blocks thd
      - Regulated common-gate input holding the pin near 0.5 V.
-     - thd row, every corner; regulation loop margin is *not built* (loops row)
+     - benches/blocks/core.sp (-43.9 dBc at typical); thd row (pending); regulation loop margin is *not built* (loops row)
    * - 4
      - A fixed 40 nA amplitude is 114% of IA at the slow corner, and a fixed-bias load cuts off at the fast corner.
      - blocks thd
@@ -38,8 +38,8 @@ The plan was reviewed before design work, and a second set of cases was raised l
    * - 5
      - A free-running clock into a synchroniser and a clock gate draws about 86 nA in power-down, which an RTL model would hide.
      - blocks idd_pd
-     - pd gates clk at the pin ahead of every flop. The sequencer runs as kit transistor cells in every circuit bench.
-     - idd_pd row with clk running
+     - pd gates clk at the pin ahead of every flop. The sequencer runs as kit transistor cells in every circuit bench. Its cells alone still leak 260 nA at the fast corner (benches/blocks/seq.sp), so idd_pd is open.
+     - idd_pd row with clk running (pending)
    * - 6
      - With C1 and C2 isolated, the core ran on parasitics whose difference sets Q, and oscillated.
      - blocks wake
@@ -48,8 +48,8 @@ The plan was reviewed before design work, and a second set of cases was raised l
    * - 7
      - At the slow corner the PMOS gates on vbp take 25 to 50 µs to charge from a 41 nA reference.
      - blocks wake, startup
-     - Reference at 4·I0 with 1:4 copies and a boost branch while boost is high.
-     - startup row
+     - Reference at 4·I0 with 1:4 copies, a driven PTAT loop and a boost branch while boost is high. The bias still takes 27.4 µs to settle at the slow corner (benches/blocks/bias.sp), longer than the 16-cycle boost phase, so this finding is still open.
+     - startup row; wake row (pending)
    * - 8
      - The follower offset acts on a node at 1.5·I0, and the two followers shared 5 µA.
      - degrades wake margin

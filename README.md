@@ -45,7 +45,22 @@ The macro pins are listed in the following table.
 
 ## 3 Results
 
-RESULTS_TABLE
+The figures below are the ones measured so far. Each names the run that made it, and every one comes from a schematic simulation, because nothing is drawn yet. The sign-off itself ends in SIGNOFF OPEN: the whole-channel transient does not yet run through, so every row that needs it stands in signoff/pending with its reason.
+
+| Figure | Value | Run (schematic) |
+|---|---|---|
+| I0 at typical, slow, fast | 49.98, 41.43, 63.35 nA | benches/blocks/bias.sp at each corner |
+| I0 at 0, 27, 70 °C (typical) | 45.45, 49.98, 57.15 nA | benches/blocks/bias.sp |
+| lf_bias and lf_src current (typical) | 0.831 µA | benches/blocks/bias.sp |
+| bias settling after en, typical, slow, fast | 18.3, 27.4, 29.5 µs | benches/blocks/bias.sp |
+| PTAT bias 50 µs after release or ramp, over a forced reference | 1.00 (typical) | `signoff sim signoff/lerlogfilter.toml startup --corner typical` |
+| DC current gain of lf_in, lf_core, lf_out | 0.998 | benches/blocks/core.sp (typical, bias currents from bench sources) |
+| THD, 1 kHz at 80% | -43.9 dBc | benches/blocks/core.sp, as above |
+| sequencer vdd_d current in power-down, typical and fast | 8.7 and 259.9 nA | benches/blocks/seq.sp |
+| level shifter delay and static current with the input high, typical | 1.5 ns, 5.9 nA | benches/blocks/lshift.sp |
+| whole channel (channel_typical row) | not measured | benches/channel.sp, stops at the first clock edges after pd release |
+
+The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2.
 
 ## 4 Use
 

@@ -1,0 +1,25 @@
+# lf_bias and lf_src
+
+## 1 Design
+
+I0 comes from a ΔVBE cell of 16 npn13G2 instances (Q1) against 128 (Q2, diode) with a 265 kΩ rppd resistor in the emitter of Q2. Both reference branches are four lf_src units, so each carries 4·I0 and a unit of the same gate voltage carries I0. The unit is a 1.5/75 µm PMOS (112 µm², |VGS − VT| near 0.4 V) under a 4/1 µm cascode in weak inversion, and vbpc comes from a self-cascode replica of the main device's VDS.
+
+The loop is driven both ways. A mirror of the Q1 side (Qg) sinks from vbp through an NMOS cascode, and a mirror of Q1 (Qh) sources into vbp through a 1:2 PMOS mirror. The driver takes 1/9 of one branch, so ΔVBE is nf·UT·ln 7.1 (53 mV) and R is 265 kΩ. vbnc is 2·VBE plus the drop of 17 resistor segments equal to R in the P1 branch, so it costs no current of its own and does not follow vdd.
+
+A PMOS diode from vbp into vbnc leaves the zero-current state, and a current-ratio detector pulls vbp and vbpc down until the loop is near half its final current. While boost is high, about 0.3 µA is added to that pull. In power-down vbp goes to vdd and vbpc, vbnc and the internal nodes go to vss, so the cascodes are already on when the mains turn on again.
+
+## 2 Figures
+
+The figures below come from the block bench benches/blocks/bias.sp (schematic, en 30 µs after the supply ramp, a 10 µs boost pulse, outputs held at 1.5 V, five extra units on vbp). The table lists them at the three corners of the specification.
+
+| Corner | I0 (nA) | lf_bias (µA) | lf_bias and lf_src (µA) | power-down (nA) | vbnc (V) | settling to 1% after en (µs) |
+|---|---|---|---|---|---|---|
+| typical | 49.98 | 0.506 | 0.831 | 0.049 | 2.014 | 18.3 |
+| slow | 41.43 | 0.420 | 0.689 | 0.046 | 2.032 | 27.4 |
+| fast | 63.35 | 0.640 | 1.052 | 0.088 | 1.993 | 29.5 |
+
+At the typical corner I0 is 45.45, 49.98 and 57.15 nA at 0, 27 and 70 °C, against 45.48, 49.98 and 57.14 nA for an exact PTAT law. The loop gain, with the loop broken at the gates of the eight reference mains in a separate deck that is not committed, has a phase margin of 66.1° (typical), 64.8° (slow) and 67.4° (fast) at a crossover near 75 kHz.
+
+## 3 Open points
+
+Settling within 16 µs at the slow corner is not met (27.4 µs with boost), so the boost phase of the sequencer is too short there. With vdd ramping and en already high at the slow corner, I0 reaches 0.955 of its final value 50 µs after the start of the ramp. Mismatch, noise and the collector-emitter voltages during transients were not run on this block.
