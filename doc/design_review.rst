@@ -88,5 +88,5 @@ The plan was reviewed before design work, and a second set of cases was raised l
    * - 15
      - vdd rising after pd is released loses the precharge and raises ready early (second review, case 4).
      - blocks wake
-     - Not built. The pin rule (pd high until both supplies are in range) and a wake case after ramps in both orders stay pending.
+     - The pin table now requires pd to stay high until both vdd and vdd_d are in range. The wake case after supply ramps in both orders is not built and stays pending.
      - pending

@@ -39,7 +39,7 @@ The macro pins are listed in the following table.
 | vss | ground | 0 V |
 | iin | current input, positive into the pin, held near 0.5 V | ±0.8·IA peak |
 | iout | current output, positive out of the pin | ±0.8·IA peak |
-| pd | vdd_d logic, high = power-down, asynchronous | |
+| pd | vdd_d logic, high = power-down, asynchronous; must stay high until both vdd and vdd_d are in range | |
 | clk | vdd_d logic, 1.0 MHz | |
 | ready | vdd_d logic, high once the wake-up has ended | |
 
@@ -71,4 +71,4 @@ Two commands build and check everything on a fresh machine.
 | `make` | synthesises the sequencer into build/lf_seq.spice and runs the channel bench at the typical corner |
 | `make test` | runs the Tcl measurement tests, the sequencer's RTL test and `signoff run signoff/lerlogfilter.toml` |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. The other tools are ngspice, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing and calls `make test`. Its last run on a clean clone took CI_TIME and ended in SIGNOFF OPEN. The other tools are ngspice, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
