@@ -54,10 +54,10 @@ which is Frey's equation, the Mulder paper, Section V, equation (13). Hence
 
 ## 5 Capacitor values
 
-Q = 1/√2 needs C2/C1 = 2 + √3 = 3.732. The core uses C1 = 9.99 pF (0.60 pF fixed and four 2.35 pF units behind the isolation switch) and C2 = 37.4 pF (2.24 pF fixed and fifteen units), a ratio of 3.75 and Q = 0.704. With I0 = 50 nA at 27 °C and 2·nf·UT = 52.6 mV, f0 = 7.8 kHz. The fixed parts keep the same ratio, so the core stays a Butterworth section while the switched parts are isolated during the wake-up.
+Q = 1/√2 needs C2/C1 = 2 + √3 = 3.732. The core uses C1 = 9.99 pF (0.60 pF fixed and four 2.35 pF units behind the isolation switch) and C2 = 37.4 pF (2.24 pF fixed and fifteen units), a ratio of 3.75 and Q = 0.704. With I0 = 50 nA at 27 °C and 2·nf·UT = 52.6 mV, the equation gives f0 = 7.8 kHz (hand calculation, no parasitics). The fixed parts keep the same ratio, so the core stays a Butterworth section while the switched parts are isolated during the wake-up.
 
 I0 is proportional to absolute temperature, and the ΔVBE cell that sets it uses the same nf as the core's junctions, so UT and nf cancel from ω0. What remains is the temperature coefficient of the rppd resistor and of the MIM capacitors.
 
 ## 6 Parasitics
 
-The junction capacitance of a 64-instance array (about 0.15 pF) sits at each diode node. At the troughs of an 80% tone it carries a current that is no longer a product of collector currents, and the second harmonic at 1 kHz grows with frequency for that reason. The Kuijstermans paper, Section 3.2, equations (7) and (8), gives the first-order effect of such a parasitic: a lower pole and an added zero.
+The junction capacitance of a 64-instance array (about 0.15 pF, estimated from the kit's model card) sits at each diode node. At the troughs of an 80% tone it carries a current that is no longer a product of collector currents, which adds distortion that grows with frequency. The Kuijstermans paper, Section 3.2, equations (7) and (8), gives the first-order effect of such a parasitic: a lower pole and an added zero.

@@ -11,3 +11,5 @@ The source's 100 MOhm resistor takes the pin voltage over 100 MOhm (about 5 nA) 
 ## Fix
 
 The input keeps its PMOS mirror, so the resistor current adds to the core's class-A current (IA + V/R - iin). The inversion is undone in lf_out.
+
+The figures in this note come from schematic simulations at the typical corner, run from scratch decks that fed the blocks with bias currents from bench sources. Those decks are not kept; benches/blocks/core.sp is their successor for the input, core and output.

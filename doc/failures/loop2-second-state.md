@@ -11,3 +11,5 @@ The current shared by Qu and Qr was set by exp(V(b)/UT), a single-junction expon
 ## Fix
 
 Loop 2 is now a translinear divider whose currents are all set by bias or signal sources. Q4's collector current is copied by a PMOS mirror into the collector of Qz, Mz regulates Qz onto that copy, and Qx, Qy carry I0. The DC sweep is linear from 10 to 90 nA (gain 1.0003) and the transient starts at the right point.
+
+The figures in this note come from schematic simulations at the typical corner, run from scratch decks that fed the blocks with bias currents from bench sources. Those decks are not kept; benches/blocks/core.sp is their successor for the input, core and output.

@@ -11,3 +11,5 @@ The regulating NMOS Mz (1/2 um) needed only 0.57 V of gate voltage, and Qz's col
 ## Fix
 
 Mz is now a long, narrow device (0.3/40 um) whose gate sits near 1.0 V at the same current, which leaves Qz about 0.5 V of collector-emitter voltage. The DC gain of the core is 1.0003.
+
+The figures in this note come from schematic simulations at the typical corner, run from scratch decks that fed the blocks with bias currents from bench sources. Those decks are not kept; benches/blocks/core.sp is their successor for the input, core and output.

@@ -11,3 +11,5 @@ Each mirror has about 1 pF on its gate node and a transconductance that follows 
 ## Fix
 
 The mirrors are 2/20 um. The THD of the same chain fell to about 0.6% (-44 dBc). The smaller gate area raises their flicker noise, which the noise bench accounts for.
+
+The figures in this note come from schematic simulations at the typical corner, run from scratch decks that fed the blocks with bias currents from bench sources. Those decks are not kept; benches/blocks/core.sp is their successor for the input, core and output.
