@@ -11,7 +11,7 @@ all: netlists channel
 include mk/logic.mk
 include mk/meas.mk
 
-netlists: build/lf_seq.spice
+netlists: $(LOGIC_VIEWS)
 
 # ----------------------------------------------------------------------------
 # Channel bench at the typical corner

@@ -1,37 +1,55 @@
 * ============================================================================
 * harness.spice    supplies, clock, source impedance and load
 * ============================================================================
-* A deck overrides these after the include: vdd ramp (vtop, vbot, tramp0,
-* tramp1), vdd_d scale (dscale), pd release (tpd) and pd level at the start
-* (pdhigh), and adds its own stimulus Iin. The load has a supply of its own,
-* so the supply rows count the macro alone.
 
+* ----------------------------------------------------------------------------
+* Parameters a deck may set after the include
+* ----------------------------------------------------------------------------
+* vdd steps (vtop until tramp0, then down to vbot at tramp1)
 .param vtop={vdd} vbot={vdd} tramp0=1 tramp1=2
-.param dscale=1 pdhigh=1 tpd=15u tsup=10u tclkstop=1
+* supplies ramped from 0 V over tsup from tvdd and tvddd (up0 = 0, with
+* uic) or up from the start
+.param up0=1 tsup=10u tvdd=0 tvddd=0 dscale=1
+* pd high from the start (pdhigh), released at tpd, high again from tagain
+* to tback, clock cycles from tpd
+.param pdhigh=1 tpd=2u tagain=1 tback=1.5 nclk=68
 
-Vdd      vdd    0      pwl(0 0 {tsup} {vtop} {tramp0} {vtop} {tramp1} {vbot})
-Vddd     vdd_d  0      pwl(0 0 {tsup} {vdd_d*dscale})
-Vclk     clk_src 0      pulse(0 {vdd_d*dscale} {tsup+0.5u} 5n 5n 495n 1u)
-Vpd      pd_src 0      pwl(0 0 {tsup} {vdd_d*dscale*pdhigh} {tpd} {vdd_d*dscale*pdhigh} {tpd+10n} 0)
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+Vdd      vdd    0      pwl(0 {vtop*up0} {tvdd+1n} {vtop*up0} {tvdd+tsup} {vtop} {tramp0} {vtop} {tramp1} {vbot})
+Vddd     vdd_d  0      pwl(0 {vdd_d*dscale*up0} {tvddd+1n} {vdd_d*dscale*up0} {tvddd+tsup} {vdd_d*dscale})
 
-* logic drivers with 1 kOhm source impedance
-* Long decks stop the clock at tclkstop, in a low phase after the wake-up,
-* because every clock edge costs the whole netlist small time steps.
-Bclk     clk_gate 0     v = v(clk_src) * (time < tclkstop ? 1 : 0)
-Rclk     clk_gate clk  1k
+* ----------------------------------------------------------------------------
+* Logic drivers
+* ----------------------------------------------------------------------------
+* The clock source itself stops after nclk cycles, because a running PULSE
+* keeps a breakpoint at every edge. 68 cycles from the release cover the
+* wake-up with a few to spare. Its 50 ns edges, those of a weak driver, cost
+* about 10% fewer time points than 5 ns edges.
+Vclk     clk_src 0     pulse(0 {vdd_d*dscale} {tpd} 50n 50n 450n 1u {nclk})
+Vpd      pd_src 0      pwl(0 {vdd_d*dscale*pdhigh*up0} {tvddd+1n} {vdd_d*dscale*pdhigh*up0}
++                            {(tvddd+tsup)*(1-up0)+2n} {vdd_d*dscale*pdhigh}
++                            {tpd} {vdd_d*dscale*pdhigh} {tpd+10n} 0
++                            {tagain} 0 {tagain+10n} {vdd_d*dscale} {tback} {vdd_d*dscale} {tback+10n} 0)
+Rclk     clk_src clk   1k
 Rpd      pd_src pd     1k
 
 Xdut     vdd vdd_d 0 iin iout pd clk ready lerlogfilter
 
-* source: cascoded transconductor output
+* ----------------------------------------------------------------------------
+* Source and load
+* ----------------------------------------------------------------------------
+* The source is a cascoded transconductor output, 100 MOhm in the deck and
+* 1 pF here. The load is the next section, read through Vread, on a supply
+* of its own, so the supply rows count the macro alone. Its IA, through
+* Vprobe, scales every stimulus to the corner.
 Csrc     iin    0      1p
 
-* stimulus scale: the IA that the load's own source measures
-.func ia() {abs(i(vprobe))}
-.func ramp(t0) {min(max((time - t0)/1u, 0), 1)}
-
-* load: next section, read through Vread
-Vddn     vdd_n  0      pwl(0 0 {tsup} {vdd})
+Vddn     vdd_n  0      pwl(0 {vdd*up0} {tsup} {vdd})
 Vread    iout   nin    0
 Xload    vdd_n  0      nin ia_probe next_stage
 Vprobe   ia_probe 0    1.5
+
+.func ia() {abs(i(vprobe))}
+.func ramp(t0) {min(max((time - t0)/1u, 0), 1)}

@@ -8,7 +8,7 @@
 .subckt next_stage vdd vss in ia_probe
 Xbias    vdd vss vdd vss vss vbp vbpc vbnc lf_bias
 Xsrc     vdd vbp vbpc spare spare spare spare ia_in ia_probe i_reg lf_src
-Xin      vdd vss in ia_in i_reg core_in vdd vss lf_in
+Xin      vdd vss in ia_in i_reg core_in vdd vss vss vdd vbp lf_in
 XQt      core_in core_in mid vss lf_core_j8
 XQb      mid    mid    lift   vss lf_core_j8
 XQl      lift   lift   vss    vss lf_core_j8

@@ -1,27 +1,45 @@
-* pdown bench: power-down current, clk running, then vdd_d at 0 V
+* pdown bench: power-down current of both supplies, clk running, then vdd_d at 0 V
 .include circuits/lerlogfilter.spice
+.include build/lf_seq_cells.spice
 .include benches/next_stage.spice
 .include benches/harness.spice
 
-.param tpd = 1
-.param tclkstop = 1
+* The supplies ramp from 0 V over tsup with pd following vdd_d. The harness
+* starts its clock at the release tpd, so pd is released at tpd for 10 ns
+* only, which the runt filter of lf_dsw rejects, and stays high after it.
+.param up0 = 0 tpd = 11u tagain = {tpd + 10n} tback = 1 nclk = 10
+.param tfrom = 15u tto = 20u
 Rsrc     iin    0      100meg
 
-.options method=gear reltol=1e-4
+.csparam tfrom = {tfrom}
+.csparam tto   = {tto}
+
+.options klu chgtol=1e-16
 .control
-save i(vdd) i(vddd)
-tran 0.1u 40u 0 0.1u uic
-meas tran idd_a avg i(vdd)  from=20u to=40u
-meas tran idd_d avg i(vddd) from=20u to=40u
-let idd_na = -(idd_a + idd_d)*1e9
+save i(vdd) i(vddd) v(xdut.vdd_s) v(ready) v(xdut.en)
+tran 0.1u $&tto 0 0.1u uic
+meas tran idd_a avg i(vdd)  from=$&tfrom to=$&tto
+meas tran idd_d avg i(vddd) from=$&tfrom to=$&tto
+meas tran vs_max max v(xdut.vdd_s) from=$&tfrom to=$&tto
+let idd_na = -(idd_a + idd_d) * 1e9
+let idd_vdd_na = -idd_a * 1e9
+let idd_vdd_d_na = -idd_d * 1e9
 echo "idd_na = $&idd_na"
+echo "idd_vdd_na = $&idd_vdd_na"
+echo "idd_vdd_d_na = $&idd_vdd_d_na"
+echo "vdds_v = $&vs_max"
+
+* vdd_d at 0 V, so pd and clk are at 0 V as well
 alterparam dscale = 0
 reset
-save i(vdd) i(vddd)
-tran 0.1u 40u 0 0.1u uic
-meas tran idd_a avg i(vdd)  from=20u to=40u
-meas tran idd_d avg i(vddd) from=20u to=40u
-let idd_na = -(idd_a + idd_d)*1e9
+save i(vdd) i(vddd) v(xdut.vdd_s)
+tran 0.1u $&tto 0 0.1u uic
+meas tran idd_a avg i(vdd)  from=$&tfrom to=$&tto
+meas tran idd_d avg i(vddd) from=$&tfrom to=$&tto
+let idd_na = -(idd_a + idd_d) * 1e9
+let idd_vdd_na = -idd_a * 1e9
 echo "idd_na = $&idd_na"
+echo "idd_vdd_na = $&idd_vdd_na"
+rusage traniter tranpoints trantime
 .endc
 .end

@@ -1,37 +1,73 @@
 * stress bench: largest HBT collector-emitter voltage, wake-up and 80% tone
 .include circuits/lerlogfilter.spice
+.include build/lf_seq_cosim.spice
 .include benches/next_stage.spice
 .include benches/harness.spice
 
-.param tclkstop = 100.2u
-.param tstart = 150u
+.param tstart = 100u
 Rsrc     iin    0      100meg
 Bin      0      iin    i = 0.8*ia()*sin(2*pi*1k*(time - tstart))*ramp(tstart)
 
-.options method=gear reltol=1e-4
+.options klu
 .control
-save all
-tran 1u 1.2m 0 2u uic
+set xtrtol=7
+save xdut.xbias.xbody.c1 xdut.xbias.xbody.nd xdut.xbias.xbody.ng xdut.xbias.xbody.nh
+save xdut.xbias.xbody.nq xdut.xbias.xbody.nr xdut.xbias.xbody.re xdut.xbias.xbody.vb
+save xdut.xbias.xbody.vbx xdut.xbias.xbody.x1 xdut.xbias.xbody.x2 xdut.xcore.xbody.col
+save xdut.xcore.xbody.col4 xdut.xcore.xbody.colout xdut.xcore.cz xdut.i0_d
+save xdut.i0_f xdut.i0_q xdut.core_in xdut.xcore.xbody.lift
+save xdut.xcore.xbody.m1 xdut.xcore.xbody.m2 xdut.xcore.xbody.m3 xdut.xcore.xbody.m4
+save xdut.xcore.xbody.m7 xdut.xcore.xbody.m8 xdut.n_c1 xdut.n_c2
+save xdut.xcore.xbody.p xdut.xcore.xbody.s
+tran 4u 1.35m 0 4u
 
-* collector and emitter of every HBT array
-let vce = vector(17)
-let vce[0]  = vecmax(v(xdut.xcore.lift))
-let vce[1]  = vecmax(v(xdut.core_in) - v(xdut.xcore.m1))
-let vce[2]  = vecmax(v(xdut.xcore.m1) - v(xdut.xcore.lift))
-let vce[3]  = vecmax(v(xdut.xcore.col) - v(xdut.xcore.m2))
-let vce[4]  = vecmax(v(xdut.xcore.m2) - v(xdut.n_c2))
-let vce[5]  = vecmax(v(xdut.i0_d) - v(xdut.xcore.m3))
-let vce[6]  = vecmax(v(xdut.xcore.m3) - v(xdut.n_c2))
-let vce[7]  = vecmax(v(xdut.xcore.col4) - v(xdut.xcore.m4))
-let vce[8]  = vecmax(v(xdut.xcore.m4) - v(xdut.n_c1))
-let vce[9]  = vecmax(v(xdut.i0_f) - v(xdut.xcore.m7))
-let vce[10] = vecmax(v(xdut.xcore.m7) - v(xdut.n_c1))
-let vce[11] = vecmax(v(xdut.xcore.colout) - v(xdut.xcore.m8))
-let vce[12] = vecmax(v(xdut.xcore.m8) - v(xdut.xcore.lift))
-let vce[13] = vecmax(v(xdut.xcore.p))
-let vce[14] = vecmax(v(xdut.i0_q) - v(xdut.xcore.p))
-let vce[15] = vecmax(v(xdut.xcore.cz) - v(xdut.xcore.s))
+* collector over emitter of every HBT array, core then bias
+let vce = vector(27)
+let vce[0] = vecmax(v(xdut.xcore.xbody.lift))
+let d = v(xdut.core_in) - v(xdut.xcore.xbody.m1)
+let vce[1] = vecmax(d)
+let d = v(xdut.xcore.xbody.m1) - v(xdut.xcore.xbody.lift)
+let vce[2] = vecmax(d)
+let d = v(xdut.xcore.xbody.col) - v(xdut.xcore.xbody.m2)
+let vce[3] = vecmax(d)
+let d = v(xdut.xcore.xbody.m2) - v(xdut.n_c2)
+let vce[4] = vecmax(d)
+let d = v(xdut.i0_d) - v(xdut.xcore.xbody.m3)
+let vce[5] = vecmax(d)
+let d = v(xdut.xcore.xbody.m3) - v(xdut.n_c2)
+let vce[6] = vecmax(d)
+let d = v(xdut.xcore.xbody.col4) - v(xdut.xcore.xbody.m4)
+let vce[7] = vecmax(d)
+let d = v(xdut.xcore.xbody.m4) - v(xdut.n_c1)
+let vce[8] = vecmax(d)
+let d = v(xdut.i0_f) - v(xdut.xcore.xbody.m7)
+let vce[9] = vecmax(d)
+let d = v(xdut.xcore.xbody.m7) - v(xdut.n_c1)
+let vce[10] = vecmax(d)
+let d = v(xdut.xcore.xbody.colout) - v(xdut.xcore.xbody.m8)
+let vce[11] = vecmax(d)
+let d = v(xdut.xcore.xbody.m8) - v(xdut.xcore.xbody.lift)
+let vce[12] = vecmax(d)
+let vce[13] = vecmax(v(xdut.xcore.xbody.p))
+let d = v(xdut.i0_q) - v(xdut.xcore.xbody.p)
+let vce[14] = vecmax(d)
+let d = v(xdut.xcore.cz) - v(xdut.xcore.xbody.s)
+let vce[15] = vecmax(d)
 let vce[16] = vecmax(v(xdut.n_c2))
+let vce[17] = vecmax(v(xdut.xbias.xbody.c1))
+let d = v(xdut.xbias.xbody.vb) - v(xdut.xbias.xbody.re)
+let vce[18] = vecmax(d)
+let d = v(xdut.xbias.xbody.nd) - v(xdut.xbias.xbody.c1)
+let vce[19] = vecmax(d)
+let vce[20] = vecmax(v(xdut.xbias.xbody.ng))
+let vce[21] = vecmax(v(xdut.xbias.xbody.nh))
+let d = v(xdut.xbias.xbody.vbx) - v(xdut.xbias.xbody.x1)
+let vce[22] = vecmax(d)
+let d = v(xdut.xbias.xbody.x1) - v(xdut.xbias.xbody.x2)
+let vce[23] = vecmax(d)
+let vce[24] = vecmax(v(xdut.xbias.xbody.x2))
+let vce[25] = vecmax(v(xdut.xbias.xbody.nr))
+let vce[26] = vecmax(v(xdut.xbias.xbody.nq))
 let vce_max_v = vecmax(vce)
 echo "vce_max_v = $&vce_max_v"
 .endc

@@ -2,7 +2,7 @@
 * lf_bias.spice    PTAT bias generator, cascode biases and start-up
 * ============================================================================
 
-.subckt lf_bias vdd vss en en_b boost vbp vbpc vbnc
+.subckt lf_bias_body vdd vss en en_b boost vbp vbpc vbnc vbp_drive vbpc_drive
 
 * ----------------------------------------------------------------------------
 * Reference branches
@@ -236,7 +236,7 @@ XQg8     ng    c1    vss   vss npn13G2 Nx=1 selft=0
 XQg9     ng    c1    vss   vss npn13G2 Nx=1 selft=0
 
 * wide and short, so VGS stays low and Qg keeps 0.8 V of VCE
-XMcg     vbp   vbx   ng    vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMcg     vbp_drive vbx ng    vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 XQh0     nh    vb    vss   vss npn13G2 Nx=1 selft=0
 XQh1     nh    vb    vss   vss npn13G2 Nx=1 selft=0
@@ -245,8 +245,8 @@ XQh1     nh    vb    vss   vss npn13G2 Nx=1 selft=0
 XMch     ph    vbx   nh    vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * 1:2 mirror, long for matching at 22 nA
 XPh      ph    ph    vdd   vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPh2a    vbp   ph    vdd   vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPh2b    vbp   ph    vdd   vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPh2a    vbp_drive ph vdd   vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPh2b    vbp_drive ph vdd   vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Internal cascode gate
@@ -273,12 +273,12 @@ XPrl     xt    vbp   vdd   vdd sg13_hv_pmos w=1.5u l=37.5u as=0.51p ad=0.51p ps=
 * W/L a quarter of a unit
 XPt      x     vbpc  xt    vdd sg13_hv_pmos w=0.4u l=75u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * same as the unit cascode
-XPrc     vbpc  vbpc  x     vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPrc     vbpc_drive vbpc x     vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Q1 copies, 22 nA
 XQr0     nr    vb    vss   vss npn13G2 Nx=1 selft=0
 XQr1     nr    vb    vss   vss npn13G2 Nx=1 selft=0
 * wide and short, as Mcg
-XMcr     vbpc  vbx   nr    vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMcr     vbpc_drive vbx nr    vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -287,7 +287,7 @@ XMcr     vbpc  vbx   nr    vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.7
 * into vbnc until vbnc is within a threshold of vbp. It is off at the
 * operating point, where vbp - vbnc is at most 0.55 V.
 * switch, minimum length
-XMse     ns1   en_b  vbp   vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMse     ns1   en_b  vbp_drive vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * short, for a strong kick
 XMs      vbnc  vbnc  ns1   vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -306,8 +306,8 @@ XMi2     sb    s     vss   vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.6
 * pulls on vbp and vbpc, NMOS to avoid the body effect of a PMOS at vbp.
 * vbpc needs the pull when vdd ramps with en high, since it then starts
 * near vdd with every cascode off.
-XMsn     vbp   sb    nk    vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsc     vbpc  sb    nkc   vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsn     vbp_drive sb nk    vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsc     vbpc_drive sb nkc   vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * limit each pull to about 0.9 uA at 3.3 V, and cut it in power-down
 XMske    nk    en    vss   vss sg13_hv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMskc    nkc   en    vss   vss sg13_hv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -317,10 +317,12 @@ XMskc    nkc   en    vss   vss sg13_hv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps
 * ----------------------------------------------------------------------------
 * Adds about 0.3 uA to the start-up pull on vbp while boost is high. It stops
 * with the detector, so a long pulse adds nothing once the loop runs.
+* Boost switches the small device. On the gate of the long one its falling
+* edge dumped the channel charge into nk and moved I0 by 14% for 10 us.
 * long, about 0.3 uA at 3.3 V
-XMb      nk    boost nb    vss sg13_hv_nmos w=0.3u l=300u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMb      nk    en    nb    vss sg13_hv_nmos w=0.3u l=300u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * switch, minimum length
-XMbe     nb    en    vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbe     nb    boost vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ----------------------------------------------------------------------------
 * Power-down
@@ -329,10 +331,10 @@ XMbe     nb    en    vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1
 * so that the cascodes are on when the mains turn on again and no main
 * drain floats up to vdd and dumps its charge into an output.
 * switches, minimum size
-XMpu1    vbp   en    vdd   vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpu1    vbp_drive en vdd   vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpu2    ph    en    vdd   vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd1    vbnc  en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpd2    vbpc  en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd2    vbpc_drive en_b vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd3    vb    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd4    s     en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -345,4 +347,14 @@ XWbnc    vbnc  vss   cparasitic c=20f
 XWvb     vb    vss   cparasitic c=10f
 XWc1     c1    vss   cparasitic c=10f
 
+.ends lf_bias_body
+
+* ----------------------------------------------------------------------------
+* Leaf
+* ----------------------------------------------------------------------------
+* The body splits vbp and vbpc into the devices that drive them and the gates
+* that they drive. The leaf ties each pair, and the loops bench opens them.
+
+.subckt lf_bias vdd vss en en_b boost vbp vbpc vbnc
+Xbody    vdd vss en en_b boost vbp vbpc vbnc vbp vbpc lf_bias_body
 .ends lf_bias

@@ -32,6 +32,11 @@ X1 c b e vss lf_core_j32
 X2 c b e vss lf_core_j32
 .ends lf_core_j64
 
+.subckt lf_core_j128 c b e vss
+X1 c b e vss lf_core_j64
+X2 c b e vss lf_core_j64
+.ends lf_core_j128
+
 * ----------------------------------------------------------------------------
 * Capacitor unit
 * ----------------------------------------------------------------------------
@@ -48,7 +53,7 @@ XC1 top bot cap_cmim w=39.5u l=39.5u
 * bases, c1 C1 node, f Q7/Q8 bases, lift the lifted node. Compound devices
 * are a top (t) and a bottom (b) array sharing one current.
 
-.subckt lf_core vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top
+.subckt lf_core_body vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top cz cz_gate
 
 * lifted node, one junction above vss
 XQlift   lift   lift   vss    vss lf_core_j64
@@ -71,12 +76,14 @@ XQ8b     m8     m8     lift   vss lf_core_j64
 * Q4 feeds its collector current to a PMOS mirror, and the copy drives the
 * collector of Qz. Mz closes a local loop round Qz, so Qz carries exactly
 * the copy and the base current of Q6 never enters the product. Q6 has
-* twice the instances of Qx, Qy and Qz, which gives the factor 2.
-XQx      p      p      vss    vss lf_core_j32
-XQy      i0_q   i0_q   p      vss lf_core_j32
-XQz      cz     i0_q   s      vss lf_core_j32
-XQ6      n_c2   s      vss    vss lf_core_j64
-XMz      s      cz     vss    vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* twice the instances of Qx, Qy and Qz, which gives the factor 2. The
+* divider's errors enter the DC gain directly, so its arrays are as large
+* as loop 1's.
+XQx      p      p      vss    vss lf_core_j64
+XQy      i0_q   i0_q   p      vss lf_core_j64
+XQz      cz     i0_q   s      vss lf_core_j64
+XQ6      n_c2   s      vss    vss lf_core_j128
+XMz      s      cz_gate vss   vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCz      cz     vss    cap_cmim w=16u l=16u
 
 * I4 mirror, strong inversion for matching, small enough to stay fast
@@ -138,12 +145,24 @@ XMd11    i0_n   en_b   vss    vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204
 XMu1     p4     en     vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * estimated wire loads
+* The lower plates of all MIM units are Metal5 on lift: about 32,000 um2 at
+* 7.1 aF/um2 to substrate, which cap_cmim does not model.
 XWa      in     vss    cparasitic c=20f
 XWb      n_c2   vss    cparasitic c=30f
 XWc1     n_c1   vss    cparasitic c=30f
 XWd      i0_d   vss    cparasitic c=20f
 XWf      i0_f   vss    cparasitic c=20f
-XWl      lift   vss    cparasitic c=40f
+XWl      lift   vss    cparasitic c=270f
 XWt1     c1_top vss    cparasitic c=15f
 XWt2     c2_top vss    cparasitic c=25f
+.ends lf_core_body
+
+* ----------------------------------------------------------------------------
+* Leaf
+* ----------------------------------------------------------------------------
+* The body brings out both sides of the Mz loop at cz, Qz's collector and
+* Mz's gate. The leaf ties them, and the loops bench opens them.
+
+.subckt lf_core vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top
+Xbody    vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top cz cz lf_core_body
 .ends lf_core

@@ -4,20 +4,45 @@
 
 LOGIC_CELLS      = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_CELL_SPICE = $(LOGIC_CELLS)/spice/sg13g2_stdcell.spice
+LOGIC_CELL_V     = $(LOGIC_CELLS)/verilog/sg13g2_stdcell.v $(LOGIC_CELLS)/verilog/sg13g2_udp.v
+LOGIC_READY      = bias_en=1 boost=0 pre=0 iso=0 ready=1
+LOGIC_VIEWS      = build/lf_seq_cells.spice build/lf_seq_cosim.spice build/lf_seq_cosim.vvp \
+                   build/lf_seq_ready.spice
 
 .PHONY: test-rtl
 
 # ----------------------------------------------------------------------------
-# Synthesis and SPICE netlist
+# Synthesis
 # ----------------------------------------------------------------------------
 
-build/lf_seq.json: rtl/lf_seq.sv rtl/synth.tcl
+build/lf_seq.json build/lf_seq.v &: rtl/lf_seq.sv rtl/synth.tcl
 	@test -n "$(PDK_ROOT)" || { echo "logic.mk: PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p build
 	yosys -q -l build/lf_seq.synth.log -c rtl/synth.tcl
 
-build/lf_seq.spice: build/lf_seq.json flow/netlist2spice.tcl
-	tclsh flow/netlist2spice.tcl $< lf_seq $(LOGIC_CELL_SPICE) $@
+# ----------------------------------------------------------------------------
+# Simulation views of lf_seq
+# ----------------------------------------------------------------------------
+
+build/lf_seq_cells.spice: build/lf_seq.json flow/netlist2spice.tcl
+	tclsh flow/netlist2spice.tcl $< lf_seq $(LOGIC_CELL_SPICE) $@ vdd_s vss
+
+# signoff copies the image named under $$ROOT into each run folder.
+build/lf_seq_cosim.spice build/lf_seq_cosim.v &: build/lf_seq.json flow/netlist2cosim.tcl
+	tclsh flow/netlist2cosim.tcl $< lf_seq '$$ROOT/build/lf_seq_cosim.vvp' \
+	    build/lf_seq_cosim.spice build/lf_seq_cosim.v vdd_s vss
+
+# Icarus cannot model the kit cells' conditional edge paths and says so once
+# a path, so those lines are dropped and everything else is shown.
+build/lf_seq_cosim.vvp: build/lf_seq_cosim.v build/lf_seq.v
+	iverilog -g2012 -s lf_seq_cosim -o $@ build/lf_seq_cosim.v build/lf_seq.v \
+	    $(LOGIC_CELL_V) 2> build/lf_seq_cosim.iverilog.log \
+	    || { cat build/lf_seq_cosim.iverilog.log >&2; exit 1; }
+	@grep -v 'sorry: ifnone with an edge-sensitive path is not supported' \
+	    build/lf_seq_cosim.iverilog.log >&2 || true
+
+build/lf_seq_ready.spice: build/lf_seq.json flow/netlist2ties.tcl
+	tclsh flow/netlist2ties.tcl $< lf_seq $(LOGIC_CELL_SPICE) $@ '$(LOGIC_READY)' vdd_s vss
 
 # ----------------------------------------------------------------------------
 # RTL test

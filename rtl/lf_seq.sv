@@ -4,7 +4,7 @@
 
 module lf_seq (
     input  logic clk,
-    input  logic pd,
+    input  logic rst_b,
     output logic bias_en,
     output logic boost,
     output logic pre,
@@ -12,7 +12,7 @@ module lf_seq (
     output logic ready
 );
 
-    localparam int BIAS_CYCLES = 16;
+    localparam int BIAS_CYCLES = 32;
     localparam int PRE_CYCLES  = 24;
     localparam int GAP_CYCLES  = 1;
     localparam int COUNT_WIDTH = $clog2(BIAS_CYCLES > PRE_CYCLES ? BIAS_CYCLES : PRE_CYCLES);
@@ -21,20 +21,18 @@ module lf_seq (
     // Clock gating
     // ------------------------------------------------------------------------
 
-    // pd stops the clock ahead of every flop, so nothing toggles in
-    // power-down. The kit's clock-gate cells are on the don't-use list, so
-    // idle is taken on the falling edge and ANDed with the clock instead.
-    logic clk_run;
+    // The kit's clock-gate cells are on the don't-use list, so a falling-edge
+    // flop and a plain AND stop the clock. idle is clocked by the gated clock
+    // itself: it only ever rises, and once it has, the running clock reaches
+    // the AND and nothing else until the next reset.
     logic clk_seq;
     logic idle;
 
-    assign clk_run = clk & ~pd;
+    assign clk_seq = clk & rst_b & ~idle;
 
-    always_ff @(negedge clk_run or posedge pd)
-        if (pd) idle <= 1'b0;
-        else    idle <= ready;
-
-    assign clk_seq = clk_run & ~idle;
+    always_ff @(negedge clk_seq or negedge rst_b)
+        if (!rst_b) idle <= 1'b0;
+        else        idle <= ready;
 
     // ------------------------------------------------------------------------
     // Release synchroniser
@@ -45,9 +43,9 @@ module lf_seq (
     // flop samples its own reset value there.
     logic [1:0] release_sync;
 
-    always_ff @(posedge clk_seq or posedge pd)
-        if (pd) release_sync <= 2'b00;
-        else    release_sync <= {release_sync[0], 1'b1};
+    always_ff @(posedge clk_seq or negedge rst_b)
+        if (!rst_b) release_sync <= 2'b00;
+        else        release_sync <= {release_sync[0], 1'b1};
 
     // ------------------------------------------------------------------------
     // Phase sequence
@@ -55,8 +53,8 @@ module lf_seq (
 
     logic [COUNT_WIDTH-1:0] count;
 
-    always_ff @(posedge clk_seq or posedge pd)
-        if (pd) begin
+    always_ff @(posedge clk_seq or negedge rst_b)
+        if (!rst_b) begin
             bias_en <= 1'b0;
             boost   <= 1'b0;
             pre     <= 1'b0;

@@ -26,7 +26,7 @@ Rsrc     iin    0      100meg
 Csrc     iin    0      1p
 Iin      0      iin    dc 0 sin(0 40n 1k)
 
-Xin      vdd 0 iin ia ireg core_in vdd 0 lf_in
+Xin      vdd 0 iin ia ireg core_in vdd 0 0 vdd vdd lf_in
 Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc vdd 0 iso iso_b n_c1 n_c2 c1_top c2_top lf_core
 Xout     vdd 0 core_out iout vdd 0 lf_out
 

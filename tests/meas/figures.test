@@ -54,6 +54,27 @@ proc rawText {t x} {
     return $text
 }
 
+# The same with two channels, as the floquet bench writes them
+proc rawPair {t a b} {
+    append text "Title: * figures.test\n" \
+        "Date: Thu Jan  1 00:00:00  1970\n" \
+        "Plotname: Transient Analysis\n" \
+        "Flags: real\n" \
+        "No. Variables: 3\n" \
+        "No. Points: [llength $t]\n" \
+        "Variables:\n" \
+        "\t0\ttime\ttime\n" \
+        "\t1\ti(vread_a)\tcurrent\n" \
+        "\t2\ti(vread_b)\tcurrent\n" \
+        "Values:\n"
+    set point 0
+    foreach time $t x $a y $b {
+        append text [format " %d\t%.15e\n\t%.15e\n\t%.15e\n\n" $point $time $x $y]
+        incr point
+    }
+    return $text
+}
+
 # Empty folder for one post.tcl run
 proc benchFolder {name} {
     set folder [scratchFile $name]
@@ -118,12 +139,12 @@ proc startup {t x} {
     lmap time $t value $x {expr {$value + 1e-6 * exp(-$time / 20e-6)}}
 }
 
-set channelTime [unevenGrid 0.0 2.65e-3 5300 51]
+set channelTime [unevenGrid 0.0 1.35e-3 2700 51]
 set channelWave [startup $channelTime \
     [sines $channelTime 50e-9 {20e-9 1e3 0.3 1e-9 32e3 1.1}]]
 
 # 1% second and 0.5% third harmonic
-set thdTime [unevenGrid 0.0 6.15e-3 6150 52]
+set thdTime [unevenGrid 0.0 5.35e-3 5350 52]
 set thdWave [startup $thdTime \
     [sines $thdTime 50e-9 {20e-9 1e3 0.2 0.2e-9 2e3 0.7 0.1e-9 3e3 1.9}]]
 set thdExpected [expr {20.0 * log10(sqrt(1e-4 + 0.25e-4))}]
@@ -131,22 +152,22 @@ set thdExpected [expr {20.0 * log10(sqrt(1e-4 + 0.25e-4))}]
 # Rises from zero to 0.5 ia, tau 8 us
 set ia 5e-8
 set wakeTau 8e-6
-set wakeTime [unevenGrid 0.0 400e-6 800 53]
-set wakeWave [settling $wakeTime [expr {0.5 * $ia}] [expr {-0.5 * $ia}] 5e-6 $wakeTau]
+set wakeTime [unevenGrid 0.0 250e-6 500 53]
+set wakeWave [settling $wakeTime [expr {0.5 * $ia}] [expr {-0.5 * $ia}] 2e-6 $wakeTau]
 set wakeExpected [expr {$wakeTau * log(0.5 * $ia / (0.01 * $ia)) * 1e6}]
 
-set toneFreqs {2000 5000 6500 8000 9500 11000 13000}
+set toneFreqs {1000 3000 5000 7000 9000 11000 13000}
 
-# 64 points a period, four periods after 400 us, as the tones bench
+# 64 points a period, four periods after 350 us, as the tones bench
 proc toneRun {freq corner} {
-    set t1 [expr {150e-6 + 250e-6 + 4.0 / $freq}]
+    set t1 [expr {100e-6 + 250e-6 + 4.0 / $freq}]
     set t [uniformGrid 0.0 $t1 [expr {round($t1 * 64 * $freq)}]]
     list $t [sines $t 50e-9 [list [expr {5e-9 * [butterworth $freq $corner]}] $freq 0.4]]
 }
 
-# all tones of the tones bench in one 2.4 ms run, as that bench writes it
+# all tones of the tones bench in one 1.35 ms run, as that bench writes it
 proc toneSum {freqs corner} {
-    set t [uniformGrid 0.0 2.4e-3 12000]
+    set t [uniformGrid 0.0 1.35e-3 6750]
     set parts {}
     set phase 0.4
     foreach freq $freqs {
@@ -161,21 +182,21 @@ proc toneSum {freqs corner} {
 # ----------------------------------------------------------------------------
 
 test figures-1.1 "rejection of 20 nA at 1 kHz against 1 nA at 32 kHz" -body {
-    figure::reject $channelTime $channelWave 1e3 32e3 650e-6 2.65e-3
+    figure::reject $channelTime $channelWave 1e3 32e3 350e-6 1.35e-3
 } -match within -result [list [expr {20.0 * log10(20.0)}] 0.05]
 
 test figures-1.2 "larger high tone gives a negative rejection" -body {
     set x [sines $channelTime 50e-9 {1e-9 1e3 0.3 20e-9 32e3 1.1}]
-    figure::reject $channelTime $x 1e3 32e3 650e-6 2.65e-3
+    figure::reject $channelTime $x 1e3 32e3 350e-6 1.35e-3
 } -match within -result [list [expr {-20.0 * log10(20.0)}] 0.05]
 
 test figures-1.3 "missing high tone" -body {
     set x [sines $channelTime 50e-9 {20e-9 1e3 0.3 0.0 32e3 1.1}]
-    figure::reject $channelTime $x 1e3 32e3 650e-6 2.65e-3
+    figure::reject $channelTime $x 1e3 32e3 350e-6 1.35e-3
 } -returnCodes error -match glob -result {figure::reject: no output at*}
 
 test figures-1.4 "rejection window outside the data" -body {
-    figure::reject $channelTime $channelWave 1e3 32e3 650e-6 3.65e-3
+    figure::reject $channelTime $channelWave 1e3 32e3 350e-6 2.35e-3
 } -returnCodes error -match glob -result {*outside the data*}
 
 # ----------------------------------------------------------------------------
@@ -184,7 +205,7 @@ test figures-1.4 "rejection window outside the data" -body {
 
 set tones [lmap freq $toneFreqs {
     lassign [toneRun $freq 8e3] t x
-    list $freq $t $x 400e-6 [lindex $t end]
+    list $freq $t $x 350e-6 [lindex $t end]
 }]
 
 test figures-2.1 "cutoff of a second-order Butterworth at 8 kHz" -body {
@@ -203,7 +224,7 @@ test figures-2.3 "cutoff from two tones" -body {
 test figures-2.4 "tones that never fall 3 dB" -body {
     set flat [lmap freq $toneFreqs {
         lassign [toneRun $freq 1e6] t x
-        list $freq $t $x 400e-6 [lindex $t end]
+        list $freq $t $x 350e-6 [lindex $t end]
     }]
     figure::cutoff $flat
 } -returnCodes error -match glob -result {*never falls below -3.0 dB*}
@@ -261,6 +282,18 @@ test figures-4.3 "post.tcl wake" -setup {
     set folder [benchFolder wake]
     writeBytes [file join $folder wake.raw] [rawText $wakeTime $wakeWave]
     writeBytes [file join $folder ia.txt] "[format %e $ia]\n"
+    writeBytes [file join $folder release.txt] "2e-06\n"
+} -body {
+    postFigure $folder wake settle_us
+} -match relative -result [list $wakeExpected 0.01]
+
+# The same waveform counted from a release 20 us later
+test figures-4.3b "post.tcl wake counts from release.txt" -setup {
+    set folder [benchFolder wake]
+    set late [settling $wakeTime [expr {0.5 * $ia}] [expr {-0.5 * $ia}] 22e-6 $wakeTau]
+    writeBytes [file join $folder wake.raw] [rawText $wakeTime $late]
+    writeBytes [file join $folder ia.txt] "[format %e $ia]\n"
+    writeBytes [file join $folder release.txt] "22e-06\n"
 } -body {
     postFigure $folder wake settle_us
 } -match relative -result [list $wakeExpected 0.01]
@@ -272,14 +305,47 @@ test figures-4.4 "post.tcl tones" -setup {
     postFigure $folder tones f3db_khz
 } -match relative -result {8.0 0.02}
 
+# Channel b carries a disturbance that decays at 30,000 /s with a ripple at
+# twice the 6 kHz tone, so only whole periods give the exponent.
+set floquetTime [unevenGrid 0.0 [expr {4.3 / 6e3}] 4300 71]
+set floquetA [sines $floquetTime 50e-9 {40e-9 6e3 0.0}]
+proc floquetB {a sigma} {
+    lmap time $::floquetTime value $a {
+        set start [expr {2.0 / 6e3}]
+        if {$time < $start} {
+            set value
+        } else {
+            expr {$value + 1e-9 * exp(-$sigma * ($time - $start))
+                * (1.0 + 0.5 * sin(2.0 * $::pi * 12e3 * $time))}
+        }
+    }
+}
+
+test figures-4.5 "post.tcl floquet" -setup {
+    set folder [benchFolder floquet]
+    writeBytes [file join $folder floquet.raw] \
+        [rawPair $floquetTime $floquetA [floquetB $floquetA 3e4]]
+} -body {
+    postFigure $folder floquet exponent_per_s
+} -match relative -result {-3e4 0.01}
+
+test figures-4.6 "post.tcl floquet of a growing disturbance" -setup {
+    set folder [benchFolder floquet]
+    writeBytes [file join $folder floquet.raw] \
+        [rawPair $floquetTime $floquetA [floquetB $floquetA -2e3]]
+} -body {
+    postFigure $folder floquet exponent_per_s
+} -match relative -result {2e3 0.01}
+
 # ----------------------------------------------------------------------------
 # post.tcl failures
 # ----------------------------------------------------------------------------
 
-foreach bench {channel thd wake tones} {
+foreach bench {channel thd wake tones floquet} {
     test figures-5.1-$bench "post.tcl $bench without raw files" -setup {
         set folder [benchFolder empty]
         writeBytes [file join $folder ia.txt] "[format %e $ia]\n"
+        writeBytes [file join $folder release.txt] "2e-06\n"
     } -body {
         postFailure $folder $bench
     } -result {1 {} 1}
@@ -293,10 +359,20 @@ foreach {bench time wave} [list channel $channelTime $channelWave \
         writeBytes [file join $folder $bench.raw] \
             [string range $text 0 [expr {[string length $text] / 2}]]
         writeBytes [file join $folder ia.txt] "[format %e $ia]\n"
+        writeBytes [file join $folder release.txt] "2e-06\n"
     } -body {
         postFailure $folder $bench
     } -result {1 {} 1}
 }
+
+test figures-5.2-floquet "post.tcl floquet on a truncated raw file" -setup {
+    set folder [benchFolder truncated]
+    set text [rawPair $floquetTime $floquetA [floquetB $floquetA 3e4]]
+    writeBytes [file join $folder floquet.raw] \
+        [string range $text 0 [expr {[string length $text] / 2}]]
+} -body {
+    postFailure $folder floquet
+} -result {1 {} 1}
 
 test figures-5.3 "post.tcl tones with the highest tone missing" -setup {
     set folder [benchFolder missing]
@@ -308,6 +384,24 @@ test figures-5.3 "post.tcl tones with the highest tone missing" -setup {
 test figures-5.4 "post.tcl wake without ia.txt" -setup {
     set folder [benchFolder current]
     writeBytes [file join $folder wake.raw] [rawText $wakeTime $wakeWave]
+    writeBytes [file join $folder release.txt] "2e-06\n"
+} -body {
+    postFailure $folder wake
+} -result {1 {} 1}
+
+test figures-5.4b "post.tcl wake without release.txt" -setup {
+    set folder [benchFolder current]
+    writeBytes [file join $folder wake.raw] [rawText $wakeTime $wakeWave]
+    writeBytes [file join $folder ia.txt] "[format %e $ia]\n"
+} -body {
+    postFailure $folder wake
+} -result {1 {} 1}
+
+test figures-5.4c "post.tcl wake with a garbled release.txt" -setup {
+    set folder [benchFolder current]
+    writeBytes [file join $folder wake.raw] [rawText $wakeTime $wakeWave]
+    writeBytes [file join $folder ia.txt] "[format %e $ia]\n"
+    writeBytes [file join $folder release.txt] "2e-0x6\n"
 } -body {
     postFailure $folder wake
 } -result {1 {} 1}

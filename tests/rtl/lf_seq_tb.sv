@@ -7,19 +7,19 @@
 module lf_seq_tb;
 
     localparam realtime PERIOD      = 1000.0;
-    localparam int      BIAS_CYCLES = 16;
+    localparam int      BIAS_CYCLES = 32;
     localparam int      PRE_CYCLES  = 24;
     localparam int      GAP_CYCLES  = 1;
     localparam int      TIMEOUT     = 200;
     localparam realtime SLACK       = 0.01;
 
-    logic clk = 1'b0;
-    logic pd  = 1'b0;
+    logic clk   = 1'b0;
+    logic rst_b = 1'b1;
     logic bias_en, boost, pre, iso, ready;
 
     lf_seq dut (
         .clk     (clk),
-        .pd      (pd),
+        .rst_b   (rst_b),
         .bias_en (bias_en),
         .boost   (boost),
         .pre     (pre),
@@ -61,11 +61,11 @@ module lf_seq_tb;
                      {bias_en, boost, pre, iso, ready});
         end
 
-    // every output low while pd is high
+    // every output low while rst_b is low
     always @(posedge clk)
-        if (pd) begin
+        if (!rst_b) begin
             check({bias_en, boost, pre, iso, ready} === 5'b0,
-                  "outputs low during pd");
+                  "outputs low during reset");
         end
 
     // ------------------------------------------------------------------------
@@ -90,15 +90,15 @@ module lf_seq_tb;
     // Steps
     // ------------------------------------------------------------------------
 
-    task automatic power_down(input int cycles);
+    task automatic reset(input int cycles);
         int edges;
-        pd = 1'b1;
+        rst_b = 1'b0;
         #0.001;
         check({bias_en, boost, pre, iso, ready} === 5'b0,
-              "outputs fall at once with pd");
+              "outputs fall at once with rst_b");
         edges = clock_edges;
         repeat (cycles) @(posedge clk);
-        check(clock_edges == edges, "no sequencer clock during pd");
+        check(clock_edges == edges, "no sequencer clock during reset");
     endtask
 
     task automatic wake_up(input realtime offset, input string name);
@@ -117,7 +117,7 @@ module lf_seq_tb;
 
         @(negedge clk);
         #(offset);
-        pd = 1'b0;
+        rst_b = 1'b1;
         release_time = $realtime;
 
         cycles = 0;
@@ -161,26 +161,27 @@ module lf_seq_tb;
     initial begin
         $timeformat(-9, 3, " ns", 0);
         #(PERIOD * 2.3);
-        pd = 1'b1;
+        rst_b = 1'b0;
         #0.001;
         armed = 1'b1;
-        power_down(5);
+        reset(5);
 
         wake_up(120.0, "first run");
         hold_ready(20, "first run");
 
-        power_down(8);
+        // release while clk is high
+        reset(8);
         wake_up(PERIOD / 2 + 310.0, "second run");
         hold_ready(20, "second run");
 
-        // pd during precharge
-        power_down(3);
+        // reset during precharge
+        reset(3);
         @(negedge clk);
-        pd = 1'b0;
+        rst_b = 1'b1;
         wait (pre === 1'b1);
         repeat (5) @(posedge clk);
         #(PERIOD / 4);
-        power_down(4);
+        reset(4);
         wake_up(45.0, "third run");
         hold_ready(10, "third run");
 

@@ -1,0 +1,30 @@
+* wake_pd_again bench: pd asserted in the bias phase and released again
+.include circuits/lerlogfilter.spice
+.include build/lf_seq_cosim.spice
+.include benches/next_stage.spice
+.include benches/harness.spice
+
+* pd comes back for 5 us in the middle of the bias phase, and the
+* settling counts from its second release.
+.param tagain=20u tback=25u nclk=92
+
+Rsrc     iin    0      100meg
+Bin      0      iin    i = 0.5*ia()
+
+.options klu
+.control
+set xtrtol=7
+save i(vread) i(vprobe) pd
+tran 0.5u 275u 0 0.5u
+meas tran ia_meas avg i(vprobe) from=225u to=275u
+let ia_abs = abs(ia_meas)
+echo $&ia_abs > ia.txt
+
+* the last fall of pd is the release that the settling counts from
+let pd_half = 0.5*vecmax(v(pd))
+meas tran t_release when v(pd)=$&pd_half fall=last
+echo $&t_release > release.txt
+write wake.raw i(vread)
+rusage traniter tranpoints trantime
+.endc
+.end

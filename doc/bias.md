@@ -18,7 +18,7 @@ The figures below come from the block bench benches/blocks/bias.sp (schematic, e
 | slow | 41.43 | 0.420 | 0.689 | 0.046 | 2.032 | 27.4 |
 | fast | 63.35 | 0.640 | 1.052 | 0.088 | 1.993 | 29.5 |
 
-At the typical corner I0 is 45.45, 49.98 and 57.15 nA at 0, 27 and 70 °C, against 45.48, 49.98 and 57.14 nA for an exact PTAT law. The loop gain, with the loop broken at the gates of the eight reference mains in a separate deck that is not committed, has a phase margin of 66.1° (typical), 64.8° (slow) and 67.4° (fast) at a crossover near 75 kHz.
+At the typical corner I0 is 45.45, 49.98 and 57.15 nA at 0, 27 and 70 °C, against 45.48, 49.98 and 57.14 nA for an exact PTAT law. The PTAT loop, opened at vbp between its drivers and every gate on it, has a phase margin of 58.3° (typical), 56.6° (slow) and 60.1° (fast) at a crossover of 94 to 101 kHz, and the replica loop at vbpc 81.2° to 81.9° (loops bench, schematic, `signoff sim signoff/lerlogfilter.toml loops`).
 
 ## 3 Open points
 
