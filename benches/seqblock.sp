@@ -29,14 +29,16 @@ Xgisb    iso_b   vss cparasitic c=50f
 * ============================================================================
 * Stimulus
 * ============================================================================
-* vdd is up from the start and vdd_d ramps with pd following it. A 2 ns low
-* runt hits pd in power-down, pd is released at trel1, a 2 ns high runt hits
-* it in the bias phase, pd is asserted again at tpd2 and released at trel2.
-* The kit cells cost about 9 CPU s for every clocked microsecond, so the
-* sign-off run asserts pd two cycles into the bias phase and stops two cycles
-* after the second release. With full = 1 (signoff sim ... --at full=1,
-* about 15 CPU minutes) pd falls into precharge and the second wake-up runs
-* into the idle state.
+* vdd is up from the start and vdd_d ramps with pd following it. clk runs
+* from tclk on, in power-down as the pin allows, and a 2 ns low runt hits pd
+* there. pd is released at trel1, a 2 ns high runt hits it in the bias
+* phase, and pd is asserted again at tpd2 and released at trel2. Each
+* clocked microsecond with the cells powered costs about 30 CPU s, so the
+* sign-off run cuts the first wake-up two cycles into the bias phase and
+* ends soon after the second release. With full = 1 pd falls into precharge
+* and the second wake-up runs into the idle state. That case needs about an
+* hour of CPU, more than a sign-off run may take, and at the typical corner
+* it stopped on a NaN of the kit cells in the bias phase.
 
 .param full   = 0
 .param period = 1u
@@ -93,6 +95,13 @@ save v(vdd_d) v(pd) v(en) v(boost) v(pre) v(iso) v(ready) i(vddd)
 +    v(xdut.xseq.release_sync_1) v(xdut.xseq.count_0) v(xdut.xseq.count_1)
 +    v(xdut.xseq.count_2) v(xdut.xseq.count_3) v(xdut.xseq.count_4)
 tran 0.1u $&tend
+
+* a transient that stops early leaves every figure below meaningless
+let t_last = time[length(time) - 1]
+if t_last lt 0.999 * tend
+  echo "seqblock: the transient stopped at $&t_last s"
+  quit 1
+end
 
 let vs         = v(xdut.vdd_s)
 let rb         = v(xdut.rst_b)

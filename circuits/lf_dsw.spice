@@ -6,7 +6,7 @@
 *
 * pd reaches the header only through an RC and a Schmitt trigger, so a
 * runt either passes as a whole power-down or not at all. Once pd_g falls,
-* the header lifts vdd_s and a weak pull-up from vdd_s charges the reset
+* the header lifts vdd_s and a poly pull-up from vdd_s charges the reset
 * capacitor. rst_b rises through a second Schmitt trigger on vdd_s, so the
 * flops leave reset only with their supply up and see one clean edge.
 
@@ -33,7 +33,8 @@ xwn n  vss cparasitic c=1f
 
 .subckt lf_dsw vdd_d vss pd vdd_s rst_b
 
-* runt filter, about 40 ns, a 2 ns runt moves f by 5%
+* runt filter, about 40 ns: a 2 ns runt moves f by 5%, and pulses up to
+* 40 ns do not pass at any corner
 xrf  pd    f     vss   rppd w=0.5u l=25u b=19                                                 $ about 270 kOhm, the lf_bias unit
 xcf  f     vss   cap_cmim w=10u l=10u                                                         $ about 150 fF
 xsf  vdd_d vss   f     pd_n  lf_dsw_schmitt
@@ -45,7 +46,7 @@ xng  pd_g  pd_n  vss   vss   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68
 * header and discharge
 xph  vdd_s pd_g  vdd_d vdd_d sg13_hv_pmos w=100u l=0.4u as=34p ad=34p ps=200.68u pd=200.68u   $ about 300 Ohm in ss, leaks below 1 nA at ff and 70 C
 xnd  vdd_s pd_g  vss   vss   sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ weak, empties vdd_s within about 1 us
-xcs  vdd_s vss   cap_cmim w=50u l=50u                                                         $ about 3.8 pF, carries the clock edges
+xcs  vdd_s vss   cap_cmim w=50u l=50u                                                         $ about 3.8 pF, vdd_s droops about 3% on a clock edge
 
 * reset release, about 1 us after vdd_s is up
 xrr1 vdd_s rr    vss   rppd w=0.5u l=25u b=19                                                 $ two lf_bias units, poly keeps the delay within the corners' R and C

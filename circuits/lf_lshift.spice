@@ -60,6 +60,13 @@ xp4 x m vdd vdd sg13_hv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u  
 xnc m y k vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u           $ minimum, cuts the pulse once y is low
 xn3 k a_b vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ minimum, sets the pulse current
 
+* stack node to vss while y is low
+* With vdd_s off both devices of the stack are off, and s1 would float on
+* leakage, which stalls the simulator whenever vdd or vdd_s moves. k gets
+* no such clamp: while y rises with y_b still high, a clamp on k fires the
+* one-shot against the stack and holds y at mid-rail.
+xcs s1 y_b vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ minimum
+
 * output inverters
 xp5 y x vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ drives 50 fF well inside 2 us in ss
 xn5 y x vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ half of xp5, threshold near mid-rail

@@ -4,7 +4,7 @@ Design review
 1 Findings
 ----------
 
-The plan was reviewed before design work, and a second set of cases was raised later. Each finding is listed in the following table with the fix as built and the bench case or row that covers it. A covering case marked *not built* has no bench yet and stands in signoff/pending.
+The plan was reviewed before design work. Each finding is listed in the following table with the fix as built and the bench case or row that covers it. A covering case marked *not built* has no bench yet and stands in signoff/pending. Every run named here is a schematic simulation.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +23,13 @@ The plan was reviewed before design work, and a second set of cases was raised l
    * - 2
      - A single npn13G2 instance per junction gives about 25% DC gain and 26% cutoff spread for one sigma.
      - blocks mismatch rows
-     - 64 repeated instances per junction of loop 1, 32 or 64 in the divider, 16 and 128 in the ΔVBE cell, no m=.
+     - 64 repeated instances per junction of both loops (128 for Q6), 16 and 128 in the ΔVBE cell, no m=.
      - dcgain_mismatch and f3db_mismatch rows, 10 samples a corner
    * - 3
      - An 80% tone from 100 MΩ ∥ 1 pF into a mirror input loses signal to the resistor and drives harmonics into it.
      - blocks thd
      - Regulated common-gate input holding the pin near 0.5 V.
-     - benches/blocks/core.sp (-43.9 dBc at typical); thd row (pending); regulation loop margin is *not built* (loops row)
+     - thd row at every corner; loops row, input regulation case (85.6° at typical, benches/loops.sp)
    * - 4
      - A fixed 40 nA amplitude is 114% of IA at the slow corner, and a fixed-bias load cuts off at the fast corner.
      - blocks thd
@@ -38,18 +38,18 @@ The plan was reviewed before design work, and a second set of cases was raised l
    * - 5
      - A free-running clock into a synchroniser and a clock gate draws about 86 nA in power-down, which an RTL model would hide.
      - blocks idd_pd
-     - pd gates clk at the pin ahead of every flop. The sequencer runs as kit transistor cells in every circuit bench. Its cells alone still leak 260 nA at the fast corner (benches/blocks/seq.sp), so idd_pd is open.
-     - idd_pd row with clk running (pending)
+     - The sequencer sits on vdd_s, which lf_dsw switches off and discharges while pd is high, so clk reaches only unpowered gates. The cells view of lf_seq is simulated wherever a supply current is measured.
+     - idd_pd row with clk running and with vdd_d at 0 V (benches/pdown.sp, cells view)
    * - 6
      - With C1 and C2 isolated, the core ran on parasitics whose difference sets Q, and oscillated.
      - blocks wake
      - About 6% of each capacitor stays on the core side in the ratio C2/C1.
-     - wake row; the case with iso held and 30 fF added to each core node is *not built*
+     - wake_iso bench, iso held with 30 fF added to n_c1 and to n_c2 in turn (rows wake_iso_gain and wake_iso_ripple)
    * - 7
      - At the slow corner the PMOS gates on vbp take 25 to 50 µs to charge from a 41 nA reference.
      - blocks wake, startup
-     - Reference at 4·I0 with 1:4 copies, a driven PTAT loop and a boost branch while boost is high. The bias still takes 27.4 µs to settle at the slow corner (benches/blocks/bias.sp), longer than the 16-cycle boost phase, so this finding is still open.
-     - startup row; wake row (pending)
+     - Reference at 4·I0 with 1:4 copies, a driven PTAT loop and a boost branch while boost is high, 32 cycles long (finding 16).
+     - startup row; wake row
    * - 8
      - The follower offset acts on a node at 1.5·I0, and the two followers shared 5 µA.
      - degrades wake margin
@@ -58,8 +58,8 @@ The plan was reviewed before design work, and a second set of cases was raised l
    * - 9
      - A latching level shifter keeps the analog part on when vdd is up and vdd_d is not.
      - blocks pd
-     - Non-latching shifters whose output is low with their input or vdd_d low. Gating pre and iso by bias_en on the vdd side is *not built*.
-     - idd_pd row with vdd_d at 0 V
+     - Non-latching shifters whose output is low with their input or vdd_s low. pre and iso pass their shifters only while en is high (lf_lshift_en).
+     - idd_pd row with vdd_d at 0 V; seqblock rows; wake_vdd_first and wake_vddd_first benches
    * - 10
      - A cascoded source with both devices in strong inversion needs about 0.76 V.
      - blocks headroom
@@ -70,23 +70,118 @@ The plan was reviewed before design work, and a second set of cases was raised l
      - degrades noise margin
      - Reference at 4·I0 with 1:4 copies.
      - noise row, 27 and 70 °C
+
+2 Findings on the first cut
+---------------------------
+
+The first cut's netlists were read and its whole channel was run with the sequencer's outputs driven from sources. Each finding is listed in the following table with the fix as built and the run that covers it. The runs are `signoff sim signoff/lerlogfilter.toml BENCH --corner typical` unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
    * - 12
-     - The isolated core cannot charge its fixed capacitors within the precharge phase (second review, case 1).
+     - The harness gated its clock with a B-source, but the pulse source kept a breakpoint at every edge for the whole run.
+     - blocks the CPU budget
+     - Every clock stops at its source (the pulse count of PULSE). The whole-channel decks start from the power-down operating point, so no supply ramp is simulated where it is not the case under test.
+     - CPU time of each bench at typical, in the README
+   * - 13
+     - The 54 kit cells doubled the cost of every Newton iteration, and the channel deck stopped at 16.5 µs.
+     - blocks every whole-channel row
+     - Three views of lf_seq, all written by the Makefile from the one Yosys netlist: cells (kit transistor cells), cosim (the gate netlist in Icarus through d_cosim) and ready (tie cells in the state after the wake-up).
+     - channel_typical row (cosim view); pdown and supply benches (cells view); noise and floquet benches (ready view)
+   * - 14
+     - The sequencer's cells leak 260 nA from vdd_d in power-down at the fast corner.
+     - blocks idd_pd
+     - lf_dsw switches vdd_s off and discharges it while pd is high; the shifters take vdd_s as their low supply.
+     - idd_pd row at fast and 70 °C, clk running and vdd_d at 0 V (benches/pdown.sp)
+   * - 15
+     - i_reg stayed near 0 V for about 100 µs after en and then slewed at I0/2, so the input path was off for about 230 µs.
+     - blocks wake
+     - The pin is clamped in power-down, and a follower lifts i_reg from the boost current until a replica of the input device sees the pin within 25 mV of its level (doc/input.md).
+     - wake bench, figure wake.input_ratio (row wake_input_path); benches/blocks/input.sp at each corner
+   * - 16
+     - lf_bias settles in 27.4 µs at the slow corner, against a 16-cycle boost phase.
+     - blocks wake
+     - 32 bias cycles in lf_seq.
+     - wake row; seqblock row seq_phases
+   * - 17
+     - Seven 10% tones reached a composite peak of up to 70% of IA, and their second-order products fell on other tones.
+     - hides an f3db miss
+     - Seven tones at odd multiples of 1 kHz with Schroeder phases, composite peak 10% of IA.
+     - f3db rows (benches/tones.sp)
+   * - 18
+     - The divider's arrays of 32 instances gave about 6% DC gain spread for one sigma.
+     - degrades dcgain_mismatch
+     - The divider's arrays are as large as loop 1's: 64 instances for Qx, Qy and Qz, 128 for Q6.
+     - dcgain_mismatch row, 10 samples a corner
+   * - 19
+     - cap_cmim has no bottom-plate capacitance, and the lift estimate was 40 fF.
+     - degrades wake and f3db
+     - The lift wire load is 270 fF, the Metal5 area of about 32,000 µm² at 7.1 aF/µm².
+     - wake and tones rows
+   * - 20
+     - i_reg needed about 180 nA from the first cycle to reach its level within the bias phase.
+     - blocks wake
+     - As finding 15. The follower runs from the boost current of its own long PMOS, which does not depend on lf_bias.
+     - as finding 15
+   * - 21
+     - A Floquet tone above f0 and two separate runs left the state far from 80% and above the numerical floor.
+     - hides a loss of damping
+     - Two equal channels in one deck from the ready view's operating point, one disturbed by a short current pulse, a 6 kHz tone below f0, tightened tolerances.
+     - floquet row (benches/floquet.sp)
+   * - 22
+     - Follower offsets of opposite sign need each offset below 0.6 mV at three sigma.
+     - degrades wake margin
+     - Not met. The mismatch run gives 6.1 and 6.6 mV at three sigma (doc/pre.md). A follower that meets it moves too much charge through the core node, so the wake-up scheme must change first (doc/failures/follower-offset.md).
+     - benches/blocks/pre.sp, slow, 100 samples, outside CI; wake row
+   * - 23
+     - No bench could fail on the sequencer's behaviour on its switched supply.
+     - hides a wake-up logic miss
+     - Block bench of lf_dsw, the cells view and the four shifters; runt filter in lf_dsw.
+     - seqblock rows seq_vdds_at_reset, seq_flops_reset, seq_shifters_in_pd and seq_phases at every corner
+   * - 24
+     - Without its own input, boost would follow en and stay on.
+     - degrades the current margin
+     - boost has its own shifter and port on lf_bias and lf_in, low in the ready view.
+     - supply bench, row supply_boost_off
+
+3 Earlier wake-up cases
+-----------------------
+
+Four cases were raised on the first cut's wake-up before the findings above. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - A
+     - The isolated core cannot charge its fixed capacitors within the precharge phase.
      - blocks wake
      - With the lifted node both plates of each capacitor move together, so a capacitor holds tens of millivolts, not 1.3 V. iso is raised with bias_en, so the core settles on its fixed parts through bias start-up and precharge.
      - wake row
-   * - 13
-     - The startup row passes when the bias never starts, because it divides by its own final value (second review, case 2).
+   * - B
+     - The startup row passes when the bias never starts, because it divides by its own final value.
      - hides a dead macro
      - The startup bench divides by a reference run that is forced into conduction, and also prints each run's final value over that reference.
      - startup row
-   * - 14
-     - Noise and Floquet rows judged on the schematic core, not the extracted one (second review, case 3).
+   * - C
+     - Noise and Floquet rows judged on the schematic core, not the extracted one.
      - hides a binding miss
-     - Not built: the core has no layout yet. Both rows stay pending until the extracted core exists.
+     - The core has no layout yet, so both rows run on the schematic core and stay pending until the extracted core exists.
      - noise and floquet rows, pending
-   * - 15
-     - vdd rising after pd is released loses the precharge and raises ready early (second review, case 4).
+   * - D
+     - vdd rising after pd is released loses the precharge and raises ready early.
      - blocks wake
-     - The pin table now requires pd to stay high until both vdd and vdd_d are in range. The wake case after supply ramps in both orders is not built and stays pending.
-     - pending
+     - The pin table requires pd to stay high until both vdd and vdd_d are in range.
+     - wake_vdd_first and wake_vddd_first benches

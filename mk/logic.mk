@@ -1,5 +1,5 @@
 # ============================================================================
-# logic.mk    sequencer synthesis and RTL test targets
+# logic.mk    sequencer synthesis, simulation views and RTL test
 # ============================================================================
 
 LOGIC_CELLS      = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -11,7 +11,9 @@ The signal path and its control are shown below.
            IA│        I0│   │iso, c1_top, c2_top│IA
              └── lf_src ◄── lf_bias    lf_pre ◄───┘
                                ▲          ▲
-                               └─ lf_lshift ◄── lf_seq ◄── pd, clk
+                               └─ lf_lshift ◄── lf_seq ◄── clk
+                                                   ▲ vdd_s, rst_b
+                                                 lf_dsw ◄── pd, vdd_d
 
 The blocks are listed in the following table.
 
@@ -23,8 +25,9 @@ The blocks are listed in the following table.
 | lf_in | circuits/lf_in.spice | regulated common-gate input, IA sink, input mirror |
 | lf_out | circuits/lf_out.spice | folded output mirror and IA subtraction |
 | lf_pre | circuits/lf_pre.spice | precharge followers for the switched capacitors |
-| lf_lshift | circuits/lf_lshift.spice | non-latching level shifter from vdd_d to vdd |
-| lf_seq | rtl/lf_seq.sv | wake-up sequencer, synthesised onto the kit's cells |
+| lf_lshift | circuits/lf_lshift.spice | non-latching level shifters from vdd_s to vdd, one with an enable for pre and iso |
+| lf_dsw | circuits/lf_dsw.spice | sequencer supply switch with runt filter, vdd_s discharge and rst_b release |
+| lf_seq | rtl/lf_seq.sv | wake-up sequencer on vdd_s, synthesised onto the kit's cells |
 
 The loop and capacitor equations of the core, and their reduction to Frey's differential equation, are derived in doc/core.md. The findings of the design review and the cases that cover them are in doc/design_review.rst, and design failures met on the way are in doc/failures/.
 
@@ -56,7 +59,7 @@ The figures below are the ones measured so far. Each names the run that made it,
 | PTAT bias 50 µs after release or ramp, over a forced reference | 1.00 (typical) | `signoff sim signoff/lerlogfilter.toml startup --corner typical` |
 | DC current gain of lf_in, lf_core, lf_out | 0.998 | benches/blocks/core.sp (typical, bias currents from bench sources) |
 | THD, 1 kHz at 80% | -43.9 dBc | benches/blocks/core.sp, as above |
-| sequencer vdd_d current in power-down, typical and fast | 8.7 and 259.9 nA | benches/blocks/seq.sp |
+| power-down current, fast, clk running and vdd_d at 0 V | 4.32 and 3.77 nA | `signoff sim signoff/lerlogfilter.toml pdown --corner fast` |
 | level shifter delay and static current with the input high, typical | 1.5 ns, 5.9 nA | benches/blocks/lshift.sp |
 | whole channel (channel_typical row) | not measured | benches/channel.sp, stops at the first clock edges after pd release |
 
@@ -68,7 +71,7 @@ Two commands build and check everything on a fresh machine.
 
 | Command | Action |
 |---|---|
-| `make` | synthesises the sequencer into build/lf_seq.spice and runs the channel bench at the typical corner |
+| `make` | synthesises the sequencer, writes its cells, cosim and ready views into build/ and runs the channel bench at the typical corner |
 | `make test` | runs the Tcl measurement tests, the sequencer's RTL test and `signoff run signoff/lerlogfilter.toml` |
 
 The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing and calls `make test`. Its last run on a clean clone took 166 s on an 8-core machine and ended in SIGNOFF OPEN. The other tools are ngspice, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.

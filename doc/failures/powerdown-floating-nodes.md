@@ -1,13 +1,13 @@
-# Whole-macro runs stopped on floating junctions in power-down
+# Whole-macro runs stopped on floating nodes in power-down
 
 ## Symptom
 
-The operating point of the whole macro in power-down did not converge (gmin and source stepping failed). Transients started with uic stopped with "timestep too small" at the first clock edges after pd was released, always on an npn13G2 of the bias or the core, at the typical corner.
+Whole-channel transients stopped with "timestep too small" whenever a supply ramped, pd was asserted again, or a shifter input fell. The device named was nearly always Q1 or Qg of lf_bias, also when nothing in lf_bias moved at that instant (schematic, benches wake_pd_again, wake_vdd_first, wake_vddd_first, headroom and supply at typical).
 
 ## Cause
 
-With every current source off, the nodes between junction arrays have no path to a rail except junctions at zero bias, about 1e14 Ohm. Each clock edge couples into them, and Newton's method cannot settle those nodes.
+Power-down leaves nodes between two off devices, in lf_bias (the collector nodes under the cascodes, the Q1 collector node c1, the vbx diode stack) and in each shifter (the node between its two pull-down devices while vdd_s is off). Held only by junction leakage, such a node has about 1e-12 S to any rail, so Newton's method cannot settle its voltage while large currents flow elsewhere. Which event stops a run changes with any small change of the netlist or the options.
 
 ## Fix
 
-lf_core, lf_in and lf_out clamp every loop node to a rail while en is low, so the capacitors also start from 0 V. The benches ramp the supplies from 0 V and start without an operating point (uic), and the simulator option rshunt = 1e12 ties every node to ground through 1 TOhm, which moves a 50 nA loop by far less than its mismatch. This is not enough yet. The whole-channel transient still stops with "timestep too small" at 16.5 us, the second clock edge after pd is released, at the typical corner. The options tried were gear with rshunt at 1e12 and 1e9 Ohm, with trtol 1 and 3, chgtol 1e-16, itl4 100, gmin 1e-10 and reltol 1e-3, and trapezoidal integration. Each stopped at or before that edge, on a junction of lf_bias or on the clk or pd node, which points at the switching of the sequencer at that edge more than at one floating node. One run with narrower collector cascodes in lf_core went past it but had not finished its 2.65 ms after 30 CPU minutes, when the sign-off tool stopped it. The channel row stays pending until this is found.
+Partly done. The clamps of lf_core, lf_in and lf_out hold every loop node at a rail. Each shifter now grounds its pull-down stack node while y is low, where it sits at vss anyway. The whole-channel decks start from the operating point in power-down instead of a supply ramp, and the sign-off options add abstol = 1e-14, with which wake, wake_vdd_first and wake_pd_again run through at typical. Clamping the floating nodes of lf_bias as well was tried, and then the tones and dcgain decks stopped at 2.8 us at typical, so lf_bias is unchanged. The case with vdd_d ramped before vdd (wake_vddd_first) still stops at typical and is listed in signoff/pending.

@@ -1,13 +1,13 @@
-# Whole-channel runs far over the CPU budget
+# Whole-channel runs over the CPU budget
 
 ## Symptom
 
-A whole-channel transient with the sequencer as kit transistor cells, a draft of lf_bias and trtol = 1, chgtol = 1e-16 took 20 CPU minutes to reach 31.5 us before it stopped (schematic, typical, benches/channel.sp). A later run with narrower collector cascodes had not finished its 2.65 ms after 30 CPU minutes. The budget is 120 CPU seconds for a whole bench.
+Every whole-channel transient at the typical corner takes 130 to 250 CPU seconds on one thread, against 120 s for a bench (schematic, `signoff sim signoff/lerlogfilter.toml BENCH --corner typical`, times in the README).
 
 ## Cause
 
-The 54 cells are about 500 PSP transistors, whose OSDI evaluation costs about 8 ms a Newton iteration. Each clock edge needs about 20 time points, and the kit cells need trtol = 1 and chgtol = 1e-16 to count correctly, which multiplies the time points. The supply ramp and the bias start-up add stiff transients of the 1,200 junctions.
+The wake-up alone takes about 2,700 time points. The 68 clock cycles that count it each cost about 35 points, because every edge of the clock is a breakpoint after which the step restarts small. The deck holds about 1,500 npn13G2 instances in the macro and its load, about 16,000 equations, and a Newton iteration costs about 13 ms at about three iterations a point.
 
 ## Fix
 
-Open. The long benches already stop the clock once the wake-up is over, and the tones bench fits all seven tones from one run. The remaining cost is the wake-up itself, and until it is cut only the channel bench and the block-level startup bench are in the sign-off configuration.
+Partly done. The clock stops at its source after 68 cycles, the sequencer is the cosim view in every transient bench except pdown, the decks start from the power-down operating point instead of a supply ramp, the clock edges are 50 ns, KLU is on, and `set xtrtol=7` keeps the transient tolerance that d_cosim would cut to 1. The cells view of the sequencer stays out of the whole-channel decks. The budget is still missed by up to a factor of two, and the next steps are fewer time points per clock cycle or a cheaper junction array in the load.
