@@ -49,7 +49,8 @@ Ipulse   0      iin_b  pwl(0 0 {tpulse} 0 {tpulse + 10n} 2.5n {tpulse + 2u} 2.5n
 .options klu reltol=1e-6 abstol=1e-17 vntol=1e-9 chgtol=1e-20
 .control
 save i(vread_a) i(vread_b)
-tran 0.2u {tpulse + 2.3/ftone} 0 0.2u
+* tpulse + 2.3 periods of 6 kHz
+tran 0.2u 717u 0 0.2u
 write floquet.raw i(vread_a) i(vread_b)
 .endc
 .end

@@ -16,8 +16,16 @@ Hsense   sense  0      Vread 1
 
 .control
 op
-let ok = (v(xdut.en) > 0.8*v(vdd)) & (v(xdut.iso) < 0.2*v(vdd)) & (v(xdut.pre) < 0.2*v(vdd)) & (abs(i(vprobe)) > 10n)
-if ok = 0
+* Each test is true only where its vectors exist, so a missing one quits.
+* gt and lt, because > and < redirect output in the control language.
+let en_ok  = v(xdut.en) gt 0.8*v(vdd)
+let iso_ok = v(xdut.iso) lt 0.2*v(vdd)
+let pre_ok = v(xdut.pre) lt 0.2*v(vdd)
+let ia_ok  = abs(i(vprobe)) gt 10n
+let enabled = en_ok and iso_ok and pre_ok and ia_ok
+if enabled
+  echo "noise: macro enabled at the operating point"
+else
   echo "noise: macro not enabled at the operating point"
   quit 1
 end

@@ -4,8 +4,11 @@
 .param ten = 5u tvdd = 1n trise = 1u kick = 0
 Vdd      vdd    0      pwl(0 0 {tvdd} 0 {tvdd+trise} {vdd})
 
-* en follows vdd once released, with a 10 ns edge
-Ben      en     0      v = v(vdd) * min(max((time - ten)/10n, 0), 1)
+* en follows vdd once released, with a 10 ns edge. The edge comes from a PWL
+* source, whose corners are breakpoints; a B-source ramp alone is stepped
+* over, and the bias then stops with "timestep too small".
+Vgate    gate   0      pwl(0 0 {ten} 0 {ten+10n} 1)
+Ben      en     0      v = v(vdd) * v(gate)
 Benb     en_b   0      v = v(vdd) - v(en)
 
 * reference run only: pull vbp down for 2 us to force conduction

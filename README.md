@@ -48,20 +48,52 @@ The macro pins are listed in the following table.
 
 ## 3 Results
 
-The figures below are the ones measured so far. Each names the run that made it, and every one comes from a schematic simulation, because nothing is drawn yet. The sign-off itself ends in SIGNOFF OPEN: the whole-channel transient does not yet run through, so every row that needs it stands in signoff/pending with its reason.
+The figures below come from schematic simulations, because nothing is drawn yet. Each names its run: `sim BENCH` stands for `signoff sim signoff/lerlogfilter.toml BENCH --samples 0` at the corners given, and the block decks in benches/blocks/ are hand-run. The sign-off ends in SIGNOFF OPEN, and every row that is missed or not measured stands in signoff/pending with its reason.
 
-| Figure | Value | Run (schematic) |
+The main figures are listed in the following table.
+
+| Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| channel rejection, 1 kHz over 32 kHz | 21.2 dB | not measured | 19.3 dB | sim channel |
+| -3 dB frequency, 10% multitone | 6.73 kHz | not measured | 8.59 kHz | signoff run on a clean clone, stopped after the tones bench |
+| -3 dB frequency under mismatch, 8 of 10 samples | 5.57 to 7.86 kHz | not measured | not reached | as above |
+| DC current gain | 0.18 dB | not measured | 0.08 dB | sim dcgain |
+| THD, 1 kHz at 80% | -42.6 dBc | not measured | -44.0 dBc | sim thd |
+| wake-up settling, 0.5·I0 input | 138 µs | not measured | not measured | sim wake |
+| input path at the end of the bias phase, over its final value | 1.02 | not measured | not measured | sim wake |
+| settling after pd asserted in the bias phase | 141 µs | not measured | not measured | sim wake_pd_again |
+| settling after vdd, then vdd_d | not measured | not measured | 153 µs | sim wake_vdd_first |
+| output step over input step, iso held, 30 fF on each core node | 1.015 to 1.016 | 1.009 to 1.010 | 1.015 | sim wake_iso |
+| output swing after the step, iso held | 0.21% | 0.29% | 0.06% | sim wake_iso |
+| largest HBT collector-emitter voltage | 1.13 V | not measured | 1.38 V | sim stress |
+| least phase margin of every loop | 58.3° | 56.6° | 60.1° | sim loops |
+| enabled current, both supplies, less the kit cells' idle current | 1.21 µA | | | sim supply |
+| power-down current, clk running and vdd_d at 0 V, 70 °C | | | 4.22 and 3.68 nA | sim pdown |
+| PTAT bias 50 µs after release or ramp, over a forced reference | not measured | 0.999 to 1.000 | not measured | sim startup |
+| follower offset, three sigma, followers 1 and 2 | | 6.1 and 6.6 mV | | benches/blocks/pre.sp, 100 samples |
+| lf_in current error at the end of the bias phase | 0.15% | 0.04% | 0.07% | benches/blocks/input.sp |
+
+The sequencer views are used as listed in the following table. All three are written by the Makefile from the one Yosys netlist.
+
+| View | File | Benches |
 |---|---|---|
-| I0 at typical, slow, fast | 49.98, 41.43, 63.35 nA | benches/blocks/bias.sp at each corner |
-| I0 at 0, 27, 70 °C (typical) | 45.45, 49.98, 57.15 nA | benches/blocks/bias.sp |
-| lf_bias and lf_src current (typical) | 0.831 µA | benches/blocks/bias.sp |
-| bias settling after en, typical, slow, fast | 18.3, 27.4, 29.5 µs | benches/blocks/bias.sp |
-| PTAT bias 50 µs after release or ramp, over a forced reference | 1.00 (typical) | `signoff sim signoff/lerlogfilter.toml startup --corner typical` |
-| DC current gain of lf_in, lf_core, lf_out | 0.998 | benches/blocks/core.sp (typical, bias currents from bench sources) |
-| THD, 1 kHz at 80% | -43.9 dBc | benches/blocks/core.sp, as above |
-| power-down current, fast, clk running and vdd_d at 0 V | 4.32 and 3.77 nA | `signoff sim signoff/lerlogfilter.toml pdown --corner fast` |
-| level shifter delay and static current with the input high, typical | 1.5 ns, 5.9 nA | benches/blocks/lshift.sp |
-| whole channel (channel_typical row) | not measured | benches/channel.sp, stops at the first clock edges after pd release |
+| cells | build/lf_seq_cells.spice | pdown, seqblock |
+| cosim | build/lf_seq_cosim.spice | channel, wake and its cases, tones, dcgain, thd, stress, headroom, supply |
+| ready | build/lf_seq_ready.spice | noise, floquet |
+
+The CPU time of each bench at the typical corner, one thread, is listed in the following table. Each was measured by `time` on `sim BENCH` while other simulations shared the machine, so the figures are upper bounds. The whole-channel transients miss the budget of 120 s, for the reason given in doc/failures/simulation-cost.md.
+
+| Bench | CPU time (s) | Bench | CPU time (s) |
+|---|---|---|---|
+| wake | 164 | tones | not measured alone |
+| channel | 190 | dcgain | under 217, three corners at once |
+| thd | 231, with the former 2 µs step | stress | 169 |
+| wake_iso | 89 | wake_vdd_first | 256 |
+| wake_pd_again | 303 | wake_vddd_first | stops at 24 µs |
+| supply | 140 | headroom | over 300 at slow, the only corner it runs at |
+| noise | not measured | floquet | stops in its operating point |
+| loops | 61 | startup | 25, before the reference run began to stop |
+| pdown | 102 at fast | seqblock | 332 |
 
 The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2.
 
@@ -74,4 +106,4 @@ Two commands build and check everything on a fresh machine.
 | `make` | synthesises the sequencer, writes its cells, cosim and ready views into build/ and runs the channel bench at the typical corner |
 | `make test` | runs the Tcl measurement tests, the sequencer's RTL test and `signoff run signoff/lerlogfilter.toml` |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing and calls `make test`. Its last run on a clean clone took 166 s on an 8-core machine and ended in SIGNOFF OPEN. The other tools are ngspice, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a run of about an hour on 8 cores (estimate from the CPU times in section 3). The other tools are ngspice, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
