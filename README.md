@@ -55,7 +55,7 @@ The main figures are listed in the following table.
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
 | channel rejection, 1 kHz over 32 kHz | 21.2 dB | not measured | 19.3 dB | sim channel |
-| -3 dB frequency, 10% multitone | 6.73 kHz | not measured | 8.59 kHz | signoff run on a clean clone, stopped after the tones bench |
+| -3 dB frequency, 10% multitone | 6.73 kHz | not measured | 8.59 kHz | signoff run on a clean clone, tones bench |
 | -3 dB frequency under mismatch, samples that ran through | 5.57 to 7.86 kHz (8) | 4.23 to 6.28 kHz (5) | 7.43 to 9.76 kHz (8) | as above |
 | DC current gain | 0.18 dB | not measured | 0.08 dB | sim dcgain |
 | THD, 1 kHz at 80% | -42.6 dBc | not measured | -44.0 dBc | sim thd |
