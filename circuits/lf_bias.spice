@@ -338,6 +338,23 @@ XMpd2    vbpc_drive en_b vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p 
 XMpd3    vb    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd4    s     en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* nodes between two off devices, held at vss
+* Held only by junction leakage, these nodes have about 1e-12 S to a rail,
+* and Newton's method cannot settle them while large currents flow
+* elsewhere. x and xt go low, not high, so that Pt and Prc stay off.
+XMpd5    c1    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd6    vbx   en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd7    x1    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd8    x2    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd9    ng    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd10   nh    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd11   nr    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd12   nq    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd13   ns1   en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd14   x     en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd15   xt    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd16   nb    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------

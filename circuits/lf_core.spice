@@ -40,10 +40,10 @@ X2 c b e vss lf_core_j64
 * ----------------------------------------------------------------------------
 * Capacitor unit
 * ----------------------------------------------------------------------------
-* 39.5 um square MIM, 2.35 pF with its edge
+* 36.35 um square MIM, 1.99 pF with its edge
 
 .subckt lf_core_cu top bot
-XC1 top bot cap_cmim w=39.5u l=39.5u
+XC1 top bot cap_cmim w=36.35u l=36.35u
 .ends lf_core_cu
 
 * ----------------------------------------------------------------------------
@@ -91,8 +91,8 @@ XMp4d    p4     p4     vdd    vdd sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4
 XMp4o    cz     p4     vdd    vdd sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * capacitors, lower plates on the lifted node
-XC1fix   n_c1   lift   cap_cmim w=19.9u l=19.9u
-XC2fix   n_c2   lift   cap_cmim w=38.6u l=38.6u
+XC1fix   n_c1   lift   cap_cmim w=18.3u l=18.3u
+XC2fix   n_c2   lift   cap_cmim w=35.55u l=35.55u
 XC1a     c1_top lift   lf_core_cu
 XC1b     c1_top lift   lf_core_cu
 XC1c     c1_top lift   lf_core_cu
@@ -145,14 +145,14 @@ XMd11    i0_n   en_b   vss    vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204
 XMu1     p4     en     vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * estimated wire loads
-* The lower plates of all MIM units are Metal5 on lift: about 32,000 um2 at
-* 7.1 aF/um2 to substrate, which cap_cmim does not model.
+* The lower plates of all MIM units are Metal5 on lift: about 27,000 um2 at
+* 7.1 aF/um2 to substrate, which cap_cmim does not model, and the routing.
 XWa      in     vss    cparasitic c=20f
 XWb      n_c2   vss    cparasitic c=30f
 XWc1     n_c1   vss    cparasitic c=30f
 XWd      i0_d   vss    cparasitic c=20f
 XWf      i0_f   vss    cparasitic c=20f
-XWl      lift   vss    cparasitic c=270f
+XWl      lift   vss    cparasitic c=235f
 XWt1     c1_top vss    cparasitic c=15f
 XWt2     c2_top vss    cparasitic c=25f
 .ends lf_core_body

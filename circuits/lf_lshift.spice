@@ -54,6 +54,28 @@ xw14 c14 vdd_s c13 vdd lf_lshift_seg
 xw15 c15 vdd_s c14 vdd lf_lshift_seg
 xw16 x   vdd_s c15 vdd lf_lshift_seg
 
+* chain node capacitors
+* Each chain node has only the junctions of two minimum devices. When x
+* steps, the channel charge of the long devices then swings those nodes by
+* volts in simulation, and the transient stops. 6 fF on each keeps them
+* within the supplies. They go to vdd, so that a vdd ramp lifts the chain
+* and x with it and y stays low.
+xc1   c1   vdd cap_cmim w=2u l=2u
+xc2   c2   vdd cap_cmim w=2u l=2u
+xc3   c3   vdd cap_cmim w=2u l=2u
+xc4   c4   vdd cap_cmim w=2u l=2u
+xc5   c5   vdd cap_cmim w=2u l=2u
+xc6   c6   vdd cap_cmim w=2u l=2u
+xc7   c7   vdd cap_cmim w=2u l=2u
+xc8   c8   vdd cap_cmim w=2u l=2u
+xc9   c9   vdd cap_cmim w=2u l=2u
+xc10  c10  vdd cap_cmim w=2u l=2u
+xc11  c11  vdd cap_cmim w=2u l=2u
+xc12  c12  vdd cap_cmim w=2u l=2u
+xc13  c13  vdd cap_cmim w=2u l=2u
+xc14  c14  vdd cap_cmim w=2u l=2u
+xc15  c15  vdd cap_cmim w=2u l=2u
+
 * one-shot pull-up, armed by y, fired by a_b
 xp3 m m vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u            $ mirror input, short for a fast edge
 xp4 x m vdd vdd sg13_hv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u            $ twice xp3, charges x in nanoseconds
