@@ -123,7 +123,7 @@ The first cut's netlists were read and its whole channel was run with the sequen
    * - 19
      - cap_cmim has no bottom-plate capacitance, and the lift estimate was 40 fF.
      - degrades wake and f3db
-     - The lift wire load is 270 fF, the Metal5 area of about 32,000 µm² at 7.1 aF/µm².
+     - The lift wire load is 235 fF, the Metal5 area of about 27,000 µm² at 7.1 aF/µm² and its routing.
      - wake and tones rows
    * - 20
      - i_reg needed about 180 nA from the first cycle to reach its level within the bias phase.
