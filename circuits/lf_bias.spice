@@ -319,10 +319,13 @@ XMskc    nkc   en    vss   vss sg13_hv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps
 * with the detector, so a long pulse adds nothing once the loop runs.
 * Boost switches the small device. On the gate of the long one its falling
 * edge dumped the channel charge into nk and moved I0 by 14% for 10 us.
-* long, about 0.3 uA at 3.3 V
-XMb      nk    en    nb    vss sg13_hv_nmos w=0.3u l=300u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The long device sits below the switch with its source on vss, so that it
+* holds nb at vss while boost is low. Above the switch it left nb floating
+* at the far end of its channel, and the transient stopped when nk moved.
 * switch, minimum length
-XMbe     nb    boost vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbe     nk    boost nb    vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long, about 0.3 uA at 3.3 V
+XMb      nb    en    vss   vss sg13_hv_nmos w=0.3u l=300u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ----------------------------------------------------------------------------
 * Power-down
