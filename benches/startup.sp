@@ -4,12 +4,15 @@
 .param ten = 5u tvdd = 1n trise = 1u kick = 0
 Vdd      vdd    0      pwl(0 0 {tvdd} 0 {tvdd+trise} {vdd})
 
-* en follows vdd once released, with a 10 ns edge. The edge comes from a PWL
-* source, whose corners are breakpoints; a B-source ramp alone is stepped
-* over, and the bias then stops with "timestep too small".
-Vgate    gate   0      pwl(0 0 {ten} 0 {ten+10n} 1)
-Ben      en     0      v = v(vdd) * v(gate)
-Benb     en_b   0      v = v(vdd) - v(en)
+* en and en_b come through 1 kOhm, in place of the level shifter, so that
+* the row judges lf_bias and lf_src alone. en follows vdd once released, with
+* a 10 ns edge from a PWL source, whose corners are breakpoints. A B-source
+* ramp alone is stepped over.
+Vgate    gate     0      pwl(0 0 {ten} 0 {ten+10n} 1)
+Ben      en_src   0      v = v(vdd) * v(gate)
+Benb     en_b_src 0      v = v(vdd) - v(en_src)
+Ren      en_src   en     1k
+Renb     en_b_src en_b   1k
 
 * reference run only: pull vbp down for 2 us to force conduction
 Ikick    vbp    0      pwl(0 0 {ten} 0 {ten+10n} {kick*1u} {ten+2u} {kick*1u} {ten+2.01u} 0)
