@@ -6,7 +6,7 @@ I0 comes from a ΔVBE cell of 16 npn13G2 instances (Q1) against 128 (Q2, diode) 
 
 The loop is driven both ways. A mirror of the Q1 side (Qg) sinks from vbp through an NMOS cascode, and a mirror of Q1 (Qh) sources into vbp through a 1:2 PMOS mirror. The driver takes 1/9 of one branch, so ΔVBE is nf·UT·ln 7.1 (53 mV) and R is 265 kΩ. vbnc is 2·VBE plus the drop of 17 resistor segments equal to R in the P1 branch, so it costs no current of its own and does not follow vdd.
 
-A PMOS diode from vbp into vbnc leaves the zero-current state, and a current-ratio detector pulls vbp and vbpc down until the loop is near half its final current. While boost is high, about 0.3 µA is added to that pull. In power-down vbp goes to vdd and vbpc, vbnc and the internal nodes go to vss, so the cascodes are already on when the mains turn on again.
+A PMOS diode from vbp into vbnc leaves the zero-current state, and a current-ratio detector pulls vbp and vbpc down until the loop is near half its final current. While boost is high, about 0.3 µA is added to that pull. boost drives a small switch above the long device that sets this current, so that no channel charge of the long device reaches the pull when boost falls, and the long device holds the node between them at vss while boost is low. In power-down vbp goes to vdd and vbpc, vbnc and the internal nodes go to vss, so the cascodes are already on when the mains turn on again.
 
 ## 2 Figures
 
