@@ -69,7 +69,7 @@ The main figures are listed in the following table.
 | least phase margin of every loop | 58.3° | 56.6° | 60.1° | sim loops |
 | enabled current, both supplies, less the kit cells' idle current | 1.21 µA | | | sim supply |
 | power-down current, clk running and vdd_d at 0 V, 70 °C | | | 4.22 and 3.68 nA | sim pdown |
-| PTAT bias 50 µs after release or ramp, over a forced reference | not measured | 0.999 to 1.000 | not measured | sim startup |
+| PTAT bias 50 µs after release or ramp, over a forced reference | 1.000 | 0.999 to 1.000 | 1.000 | sim startup |
 | follower offset, three sigma, followers 1 and 2 | | 6.1 and 6.6 mV | | benches/blocks/pre.sp, 100 samples |
 | lf_in current error at the end of the bias phase | 0.15% | 0.04% | 0.07% | benches/blocks/input.sp |
 
@@ -92,7 +92,7 @@ The CPU time of each bench at the typical corner, one thread, is listed in the f
 | wake_pd_again | 303 | wake_vddd_first | stops at 24 µs |
 | supply | 140 | headroom | over 300 at slow, the only corner it runs at |
 | noise | not measured | floquet | stops in its operating point |
-| loops | 61 | startup | 25, before the reference run began to stop |
+| loops | 61 | startup | 35 (44 at slow, 35 at fast) |
 | pdown | 102 at fast | seqblock | 332 |
 
 The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2.
