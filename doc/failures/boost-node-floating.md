@@ -22,8 +22,9 @@ XMbe now sits above XMb. boost still drives only the small switch, and the long 
 | settling of I0 to 1% after en, without boost (µs) | typical, slow, fast | 16.36, 32.08, 27.15 | 16.88, 31.48, 27.28 | as above |
 | settling of I0 to 1% after en, 10 ns edges (µs) | typical, slow, fast | 15.29, 23.77, 9.63 | 15.62, 24.06, 9.60 | lf_in block bench |
 | step of I0 after boost falls (%) | typical, slow, fast | 0.047, 0.088, 0.073 | 0.047, 0.088, 0.073 | lf_in block bench |
+| whole-channel wake-up settling (µs) | typical, fast | 138.34, 152.90 | 138.33, 152.91 | wake bench |
 
-The lf_bias block bench ran with the sign-off options, its power-down moved to 120 µs and its end to 130 µs, and its settling is read against the mean of I0 from 110 to 119 µs. The lf_in block bench settling is read against its final I0 and ends where boost falls. The startup row is now met at the three corners, with ratios of 0.999999 to 1 at typical, 0.999255 to 1 at slow and 1 at fast, and 35, 44 and 35 CPU s a run (schematic, `signoff sim signoff/lerlogfilter.toml startup --corner X`).
+The lf_bias block bench ran with the sign-off options, its power-down moved to 120 µs and its end to 130 µs, and its settling is read against the mean of I0 from 110 to 119 µs. The lf_in block bench settling is read against its final I0 and ends where boost falls. The wake figures before the change come from the sign-off run folders of the wake bench with the two lines of the old boost branch put back. The startup row is now met at the three corners, with ratios of 0.999999 to 1 at typical, 0.999255 to 1 at slow and 1 at fast, and 35, 44 and 35 CPU s a run (schematic, `signoff sim signoff/lerlogfilter.toml startup --corner X`).
 
 ## Remaining point
 
