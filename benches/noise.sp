@@ -18,12 +18,17 @@ Hsense   sense  0      Vread 1
 * Operating point
 * ----------------------------------------------------------------------------
 * The nodesets take the run's temperature through nodeset_temp, which the
-* control section sets. keepopinfo keeps the noise analysis's own operating
+* control section sets. At the fast corner above 50 C Newton does not
+* converge from them (bcs HBT card), and gmin stepping, which then has to
+* find the point, takes three times as long with them as without, so that
+* run goes without. keepopinfo keeps the noise analysis's own operating
 * point, so the enabled state is checked on the solution that the noise
 * comes from and no second operating point is solved.
 .param nodeset_temp = 27
 .param vdd_step = {vdd - 3.3} temp_step = {nodeset_temp - 27}
+.if (nodeset_temp < 50 || vdd < 3.45)
 .include benches/ready_nodesets.spice
+.endif
 .options keepopinfo
 
 .control
