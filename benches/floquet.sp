@@ -5,12 +5,39 @@
 
 * Two equal channels start from the enabled operating point of the ready
 * view and take the same 80% tone, so they share every time point. Channel
-* b gets a 2 us pulse of 2.5 nA after two periods, and the difference of
-* the outputs then decays with the Floquet exponent. The tone lies below f0
-* at every corner, because above it the disturbance falls to the numerical
-* floor within one period.
-.param ftone  = 6k
-.param tpulse = {2/ftone}
+* b gets a 2 us pulse of 50 nA after one period, and the difference of the
+* outputs then decays with the Floquet exponent, which meas/post.tcl fits
+* over whole periods. The 5 kHz tone lies below f0 at every corner. At the
+* slow corner, where the tones bench does not finish, this bench's own
+* exponent puts f0 near 5.7 kHz. The pulse leaves a difference of about
+* 4% of IA, small enough to stay linear and large enough that one period
+* later it is still well above the numerical floor.
+.param ftone  = 5k
+.param tpulse = {1/ftone}
+.csparam ftone = {ftone}
+
+* nodeset temperature, set by the control section to the run's
+.param nodeset_temp = 27
+.param vdd_step = {vdd - 3.3} temp_step = {nodeset_temp - 27}
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+* Source, macro and load, with the nodesets of benches/ready_nodesets.spice,
+* which name xdut and xload. As in the noise bench, the fast corner above
+* 50 C goes without them.
+
+.subckt channel vdd vdd_d vdd_n pd clk in
+Xdut     vdd vdd_d 0 in iout pd clk ready lerlogfilter
+Rsrc     in     0      100meg
+Csrc     in     0      1p
+Vread    iout   nin    0
+Xload    vdd_n  0      nin ia_probe next_stage
+Vprobe   ia_probe 0    1.5
+.if (nodeset_temp < 50 || vdd < 3.45)
+.include benches/ready_nodesets.spice
+.endif
+.ends channel
 
 * ----------------------------------------------------------------------------
 * Supplies and pins
@@ -24,33 +51,43 @@ Rpd      pd_src pd     1k
 Rclk     clk_src clk   1k
 
 * ----------------------------------------------------------------------------
-* Channels
+* Channels and stimulus
 * ----------------------------------------------------------------------------
-Xa       vdd vdd_d 0 iin_a iout_a pd clk ready_a lerlogfilter
-Xb       vdd vdd_d 0 iin_b iout_b pd clk ready_b lerlogfilter
+Xa       vdd vdd_d vdd_n pd clk in_a channel
+Xb       vdd vdd_d vdd_n pd clk in_b channel
 
-Rsrc_a   iin_a  0      100meg
-Csrc_a   iin_a  0      1p
-Rsrc_b   iin_b  0      100meg
-Csrc_b   iin_b  0      1p
+.func ia() {abs(i(v.xa.vprobe))}
+Bin_a    0      in_a   i = 0.8*ia()*sin(2*pi*ftone*time)
+Bin_b    0      in_b   i = 0.8*ia()*sin(2*pi*ftone*time)
+Ipulse   0      in_b   pwl(0 0 {tpulse} 0 {tpulse + 10n} 50n {tpulse + 2u} 50n {tpulse + 2.01u} 0)
 
-Vread_a  iout_a nin_a  0
-Vread_b  iout_b nin_b  0
-Xload_a  vdd_n  0      nin_a ia_probe_a next_stage
-Xload_b  vdd_n  0      nin_b ia_probe_b next_stage
-Vprobe   ia_probe_a 0  1.5
-Vprobe_b ia_probe_b 0  1.5
+* ----------------------------------------------------------------------------
+* Operating point and run
+* ----------------------------------------------------------------------------
+* abstol and chgtol are tightened, reltol is not. With reltol at 1e-5 or
+* 1e-6 Newton on the two channels settles within about 1 uV but never meets
+* the test, in 200 to 300 iterations, and gmin stepping fails as well. The
+* tolerances cannot be tightened between the operating point and the
+* transient either, because ngspice copies them into the transient when it
+* starts, and an option set after a stop does not reach the resumed run.
+* The floor, the difference of the channels before the pulse, is therefore
+* about 1e-13 A, and the difference stays above it for one period at 5 kHz
+* and not for two.
+.options klu abstol=1e-16 chgtol=1e-17
 
-.func ia() {abs(i(vprobe))}
-Bin_a    0      iin_a  i = 0.8*ia()*sin(2*pi*ftone*time)
-Bin_b    0      iin_b  i = 0.8*ia()*sin(2*pi*ftone*time)
-Ipulse   0      iin_b  pwl(0 0 {tpulse} 0 {tpulse + 10n} 2.5n {tpulse + 2u} 2.5n {tpulse + 2.01u} 0)
-
-.options klu reltol=1e-6 abstol=1e-17 vntol=1e-9 chgtol=1e-20
 .control
-save i(vread_a) i(vread_b)
-* tpulse + 2.3 periods of 6 kHz
-tran 0.2u 717u 0 0.2u
-write floquet.raw i(vread_a) i(vread_b)
+alterparam nodeset_temp = $temp
+reset
+
+* Newton from the nodesets, then gmin stepping, as in the noise bench
+optran 1 1 0 0 10u 0
+echo $&ftone > tone.txt
+
+* pulse after one period, then 1.6 periods of decay
+let tstop = 2.6/ftone
+save i(v.xa.vread) i(v.xb.vread)
+tran 1u $&tstop 0 1u
+write floquet.raw i(v.xa.vread) i(v.xb.vread)
+rusage totiter traniter tranpoints
 .endc
 .end

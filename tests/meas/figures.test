@@ -64,8 +64,8 @@ proc rawPair {t a b} {
         "No. Points: [llength $t]\n" \
         "Variables:\n" \
         "\t0\ttime\ttime\n" \
-        "\t1\ti(vread_a)\tcurrent\n" \
-        "\t2\ti(vread_b)\tcurrent\n" \
+        "\t1\ti(v.xa.vread)\tcurrent\n" \
+        "\t2\ti(v.xb.vread)\tcurrent\n" \
         "Values:\n"
     set point 0
     foreach time $t x $a y $b {
@@ -305,15 +305,16 @@ test figures-4.4 "post.tcl tones" -setup {
     postFigure $folder tones f3db_khz
 } -match relative -result {8.0 0.02}
 
-# Channel b carries a disturbance that decays at 30,000 /s with a ripple at
-# twice the 6 kHz tone, so only whole periods give the exponent.
-set floquetTime [unevenGrid 0.0 [expr {4.3 / 6e3}] 4300 71]
+# Channel b carries a disturbance from one period on that decays at sigma,
+# with a ripple at twice the 6 kHz tone that whole periods remove. Before
+# the pulse the channels differ by a floor of 1 fA, as in a real run.
+set floquetTime [unevenGrid 0.0 [expr {2.7 / 6e3}] 2700 71]
 set floquetA [sines $floquetTime 50e-9 {40e-9 6e3 0.0}]
-proc floquetB {a sigma} {
+proc floquetB {a sigma {floor 1e-15}} {
     lmap time $::floquetTime value $a {
-        set start [expr {2.0 / 6e3}]
+        set start [expr {1.0 / 6e3}]
         if {$time < $start} {
-            set value
+            expr {$value + $floor * sin(2.0 * $::pi * 37e3 * $time)}
         } else {
             expr {$value + 1e-9 * exp(-$sigma * ($time - $start))
                 * (1.0 + 0.5 * sin(2.0 * $::pi * 12e3 * $time))}
@@ -321,8 +322,15 @@ proc floquetB {a sigma} {
     }
 }
 
+# bench folder with the tone frequency that the deck writes
+proc floquetFolder {name} {
+    set folder [benchFolder $name]
+    writeBytes [file join $folder tone.txt] "6000\n"
+    return $folder
+}
+
 test figures-4.5 "post.tcl floquet" -setup {
-    set folder [benchFolder floquet]
+    set folder [floquetFolder floquet]
     writeBytes [file join $folder floquet.raw] \
         [rawPair $floquetTime $floquetA [floquetB $floquetA 3e4]]
 } -body {
@@ -330,12 +338,79 @@ test figures-4.5 "post.tcl floquet" -setup {
 } -match relative -result {-3e4 0.01}
 
 test figures-4.6 "post.tcl floquet of a growing disturbance" -setup {
-    set folder [benchFolder floquet]
+    set folder [floquetFolder floquet]
     writeBytes [file join $folder floquet.raw] \
         [rawPair $floquetTime $floquetA [floquetB $floquetA -2e3]]
 } -body {
     postFigure $folder floquet exponent_per_s
 } -match relative -result {2e3 0.01}
+
+# A floor of 1 pA leaves no sample one period after the pulse above it.
+test figures-4.7 "post.tcl floquet with the disturbance down at the floor" -setup {
+    set folder [floquetFolder floquet]
+    writeBytes [file join $folder floquet.raw] \
+        [rawPair $floquetTime $floquetA [floquetB $floquetA 3e4 1e-12]]
+} -body {
+    postFailure $folder floquet
+} -result {1 {} 1}
+
+# Channel a still carries its start-up transient, 3% of its swing a period.
+test figures-4.8 "post.tcl floquet on a trajectory that is not yet periodic" -setup {
+    set folder [floquetFolder floquet]
+    set a [lmap time $floquetTime value $floquetA {
+        expr {$value + 20e-9 * exp(-$time / 100e-6)}
+    }]
+    writeBytes [file join $folder floquet.raw] [rawPair $floquetTime $a [floquetB $a 3e4]]
+} -body {
+    postFailure $folder floquet
+} -result {1 {} 1}
+
+test figures-4.9 "post.tcl floquet on a run that ends too early" -setup {
+    set folder [floquetFolder floquet]
+    set count [expr {[llength $floquetTime] * 2 / 3}]
+    writeBytes [file join $folder floquet.raw] \
+        [rawPair [lrange $floquetTime 0 $count] [lrange $floquetA 0 $count] \
+            [lrange [floquetB $floquetA 3e4] 0 $count]]
+} -body {
+    postFailure $folder floquet
+} -result {1 {} 1}
+
+# A complex pair turns the difference by 0.6 of a cycle from one period to
+# the next, so single phases give slopes far off sigma. The median over the
+# phases lands 11% on the slow side.
+test figures-4.10 "post.tcl floquet of a turning disturbance" -setup {
+    set folder [floquetFolder floquet]
+    set b [lmap time $floquetTime value $floquetA {
+        set start [expr {1.0 / 6e3}]
+        if {$time < $start} {
+            expr {$value + 1e-15 * sin(2.0 * $::pi * 37e3 * $time)}
+        } else {
+            expr {$value + 1e-9 * exp(-3e4 * ($time - $start))
+                * cos(2.0 * $::pi * 3.6e3 * ($time - $start))}
+        }
+    }]
+    writeBytes [file join $folder floquet.raw] [rawPair $floquetTime $floquetA $b]
+} -body {
+    postFigure $folder floquet exponent_per_s
+} -match relative -result {-3e4 0.15}
+
+test figures-4.11 "post.tcl floquet without tone.txt" -setup {
+    set folder [benchFolder floquet]
+    writeBytes [file join $folder floquet.raw] \
+        [rawPair $floquetTime $floquetA [floquetB $floquetA 3e4]]
+} -body {
+    postFailure $folder floquet
+} -result {1 {} 1}
+
+test figures-4.12 "post.tcl floquet on a garbled raw file" -setup {
+    set folder [floquetFolder floquet]
+    set text [rawPair $floquetTime $floquetA [floquetB $floquetA 3e4]]
+    set middle [expr {[string length $text] / 2}]
+    writeBytes [file join $folder floquet.raw] \
+        [string replace $text $middle [expr {$middle + 7}] "x?\x01-e+#"]
+} -body {
+    postFailure $folder floquet
+} -result {1 {} 1}
 
 # ----------------------------------------------------------------------------
 # post.tcl failures
@@ -366,7 +441,7 @@ foreach {bench time wave} [list channel $channelTime $channelWave \
 }
 
 test figures-5.2-floquet "post.tcl floquet on a truncated raw file" -setup {
-    set folder [benchFolder truncated]
+    set folder [floquetFolder truncated]
     set text [rawPair $floquetTime $floquetA [floquetB $floquetA 3e4]]
     writeBytes [file join $folder floquet.raw] \
         [string range $text 0 [expr {[string length $text] / 2}]]
