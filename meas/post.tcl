@@ -62,13 +62,13 @@ proc post::wake {} {
 }
 
 # The floquet bench writes its tone frequency to tone.txt and disturbs
-# channel b for 2 us at one period. The difference of the outputs is sampled at whole periods, at
-# nine phases from 0.2 to 0.6 periods after the pulse, and each phase gives
-# the slope of ln|difference| over the samples that stay 10 times above the
-# floor, the largest difference in the 0.2 periods before the pulse. A
-# complex pair of multipliers turns the difference from period to period,
-# so the slope depends on the phase and the median over the phases is the
-# figure.
+# channel b for 2 us at one period. The difference of the outputs is
+# sampled at whole periods, at nine phases from 0.2 to 0.6 periods after
+# the pulse, and each phase gives the slope of ln|difference| over the
+# samples that stay 10 times above the floor, the largest difference in the
+# 0.2 periods before the pulse. A complex pair of multipliers turns the
+# difference from period to period, so the slope depends on the phase and
+# the median over the phases is the figure.
 proc post::floquet {} {
     set frequency [read_number tone.txt]
     set period    [expr {1.0 / $frequency}]
