@@ -66,7 +66,7 @@ The main figures are listed in the following table.
 | output step over input step, iso held, 30 fF on each core node | 1.015 to 1.016 | 1.009 to 1.010 | 1.015 | sim wake_iso |
 | output swing after the step, iso held | 0.21% | 0.29% | 0.06% | sim wake_iso |
 | input-referred noise, 100 Hz to 10 kHz, 27 and 70 °C | 106.6 and 112.0 pA | 115.3 and 120.9 pA | 100.7 and 106.0 pA | sim noise |
-| Floquet exponent, 5 kHz tone at 80% | -29,600 /s | -25,100 /s | -27,600 /s | sim floquet |
+| Floquet exponent, 5 kHz tone at 80% | -28,900 /s | -25,500 /s | -27,700 /s | sim floquet |
 | largest HBT collector-emitter voltage | 1.13 V | not measured | 1.38 V | sim stress |
 | least phase margin of every loop | 58.3° | 56.6° | 60.1° | sim loops |
 | enabled current, both supplies, less the kit cells' idle current | 1.21 µA | | | sim supply |
@@ -93,7 +93,7 @@ The CPU time of each bench at the typical corner, one thread, is listed in the f
 | wake_iso | 89 | wake_vdd_first | 256 |
 | wake_pd_again | 303 | wake_vddd_first | stops at 24 µs |
 | supply | 140 | headroom | over 300 at slow, the only corner it runs at |
-| noise | about 50 a run, two temperatures in parallel | floquet | 123 to 158, under load from other runs |
+| noise | about 50 a run, two temperatures in parallel | floquet | 133 at typical, 83 at slow, 115 at fast, under load from other runs |
 | loops | 61 | startup | 25, before the reference run began to stop |
 | pdown | 102 at fast | seqblock | 332 |
 
