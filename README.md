@@ -48,30 +48,32 @@ The macro pins are listed in the following table.
 
 ## 3 Results
 
-The figures below come from schematic simulations, because nothing is drawn yet. Each names its run: `sim BENCH` stands for `signoff sim signoff/lerlogfilter.toml BENCH --samples 0` at the corners given, and the block decks in benches/blocks/ are hand-run. The sign-off ends in SIGNOFF OPEN, and every row that is missed or not measured stands in signoff/pending with its reason.
+The figures below come from schematic simulations, because nothing is drawn yet. Unless the run column says otherwise, each comes from `signoff run signoff/lerlogfilter.toml` on this netlist (schematic); `sim BENCH` stands for `signoff sim signoff/lerlogfilter.toml BENCH --samples 0`, and the block decks in benches/blocks/ are hand-run. The sign-off ends in SIGNOFF OPEN, and every row that is missed or not measured stands in signoff/pending with its reason.
 
 The main figures are listed in the following table.
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| channel rejection, 1 kHz over 32 kHz | 21.2 dB | not measured | 19.3 dB | sim channel |
-| -3 dB frequency, 10% multitone | 6.73 kHz | not measured | 8.59 kHz | signoff run on a clean clone, tones bench |
-| -3 dB frequency under mismatch, samples that ran through | 5.57 to 7.86 kHz (8) | 4.23 to 6.28 kHz (5) | 7.43 to 9.76 kHz (8) | as above |
-| DC current gain | 0.18 dB | not measured | 0.08 dB | sim dcgain |
-| THD, 1 kHz at 80% | -42.6 dBc | not measured | -44.0 dBc | sim thd |
-| wake-up settling, 0.5·I0 input | 138 µs | not measured | not measured | sim wake |
-| input path at the end of the bias phase, over its final value | 1.02 | not measured | not measured | sim wake |
-| settling after pd asserted in the bias phase | 141 µs | not measured | not measured | sim wake_pd_again |
-| settling after vdd, then vdd_d | not measured | not measured | 153 µs | sim wake_vdd_first |
-| output step over input step, iso held, 30 fF on each core node | 1.015 to 1.016 | 1.009 to 1.010 | 1.015 | sim wake_iso |
-| output swing after the step, iso held | 0.21% | 0.29% | 0.06% | sim wake_iso |
-| input-referred noise, 100 Hz to 10 kHz, 27 and 70 °C | 106.6 and 112.0 pA | 115.3 and 120.9 pA | 100.7 and 106.0 pA | sim noise |
-| Floquet exponent, 5 kHz tone at 80% | -28,900 /s | -25,500 /s | -27,700 /s | sim floquet |
-| largest HBT collector-emitter voltage | 1.13 V | not measured | 1.38 V | sim stress |
-| least phase margin of every loop | 58.3° | 56.6° | 60.1° | sim loops |
-| enabled current, both supplies, less the kit cells' idle current | 1.21 µA | | | sim supply |
-| power-down current, clk running and vdd_d at 0 V, 70 °C | | | 4.22 and 3.68 nA | sim pdown |
-| PTAT bias 50 µs after release or ramp, over a forced reference | 1.000 | 0.999 to 1.000 | 1.000 | sim startup |
+| channel rejection, 1 kHz over 32 kHz | 19.6 dB | 20.5 dB | 17.5 dB | signoff run |
+| -3 dB frequency, 10% multitone | 7.90 kHz | 6.20 kHz | 10.09 kHz | signoff run |
+| -3 dB frequency under mismatch, samples that ran through | 7.06 to 10.00 kHz (9) | 4.92 to 8.09 kHz (10) | 8.42 to 12.39 kHz (9) | signoff run |
+| DC current gain | 0.11 dB | -0.34 dB | 0.09 dB | signoff run |
+| DC current gain under mismatch, samples that ran through | -0.86 to 0.92 dB (9) | -1.18 to 0.62 dB (10) | -0.74 to 1.06 dB (9) | signoff run |
+| THD, 1 kHz at 80% | -43.3 dBc | -30.9 dBc | -44.6 dBc | signoff run |
+| wake-up settling, 0.5·I0 input | 156.7 µs | 186.4 µs | 144.0 µs | signoff run |
+| input path at the end of the bias phase, over its final value | 1.013 | 0.727 | 0.996 | signoff run |
+| settling after pd asserted in the bias phase | 127.6 µs | 194.2 µs | 144.1 µs | signoff run |
+| settling after vdd, then vdd_d | stops at 4.7 µs | 178.6 µs | 143.9 µs | signoff run |
+| settling after vdd_d, then vdd | 161.0 µs | stops at 5.7 µs | 143.9 µs | signoff run |
+| output step over input step, iso held, 30 fF on each core node | 1.015 | 1.005 to 1.006 | 1.016 | signoff run |
+| output swing after the step, iso held | 0.17 to 0.19% | 0.15 to 0.17% | 0.05 to 0.06% | signoff run |
+| input-referred noise, 100 Hz to 10 kHz, 27 and 70 °C | 100.2 and 105.3 pA | 106.7 and 111.9 pA | 96.2 and 101.2 pA | signoff run |
+| Floquet exponent, 5 kHz tone at 80% | not measured | -29,400 /s | -32,200 /s | signoff run |
+| largest HBT collector-emitter voltage | 1.13 V | 1.10 V | 1.35 V | signoff run |
+| least phase margin of every loop | 58.3° | 56.6° | 60.1° | signoff run |
+| enabled current, both supplies, less the kit cells' idle current | 1.21 µA | | | signoff run |
+| power-down current, clk running and vdd_d at 0 V, 70 °C | | | 4.55 and 4.01 nA | signoff run |
+| PTAT bias 50 µs after release or ramp, over a forced reference | 1.000 | 0.999 to 1.000 | 1.000 | signoff run |
 | follower offset, three sigma, followers 1 and 2 | | 6.1 and 6.6 mV | | benches/blocks/pre.sp, 100 samples |
 | lf_in current error at the end of the bias phase | 0.15% | 0.04% | 0.07% | benches/blocks/input.sp |
 
@@ -83,18 +85,18 @@ The sequencer views are used as listed in the following table. All three are wri
 | cosim | build/lf_seq_cosim.spice | channel, wake and its cases, tones, dcgain, thd, stress, headroom, supply |
 | ready | build/lf_seq_ready.spice | noise, floquet |
 
-The CPU time of each bench at the typical corner, one thread, is listed in the following table. Each was measured by `time` on `sim BENCH` while other simulations shared the machine, so the figures are upper bounds. The whole-channel transients miss the budget of 120 s, for the reason given in doc/failures/simulation-cost.md.
+The CPU time of each bench at the typical corner, one thread, is listed in the following table. Each is the user time of `sim BENCH` while up to eight simulations shared the machine, so the figures are upper bounds. The whole-channel transients miss the budget of 120 s, for the reason given in doc/failures/simulation-cost.md.
 
 | Bench | CPU time (s) | Bench | CPU time (s) |
 |---|---|---|---|
-| wake | 164 | tones | not measured alone |
-| channel | 190 | dcgain | under 217, three corners at once |
-| thd | 231, with the former 2 µs step | stress | 169 |
-| wake_iso | 89 | wake_vdd_first | 256 |
-| wake_pd_again | 303 | wake_vddd_first | stops at 24 µs |
-| supply | 140 | headroom | over 300 at slow, the only corner it runs at |
-| noise | about 50 a run, two temperatures in parallel | floquet | 133 at typical, 83 at slow, 115 at fast, under load from other runs |
-| loops | 61 | startup | 35 (44 at slow, 35 at fast) |
+| wake | 233 | tones | 227 |
+| channel | 285 | dcgain | 216 |
+| thd | 239 | stress | 201 |
+| wake_iso | 103 | wake_vdd_first | 247 |
+| wake_pd_again | stops at 20 µs | wake_vddd_first | 218 |
+| supply | 192 | headroom | over 300 at slow, the only corner it runs at |
+| noise | about 50 a run, two temperatures in parallel | floquet | 133 at typical, 83 at slow, 115 at fast |
+| loops | 97 | startup | 35 (44 at slow, 35 at fast) |
 | pdown | 102 at fast | seqblock | 332 |
 
 The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2.
@@ -108,4 +110,4 @@ Two commands build and check everything on a fresh machine.
 | `make` | synthesises the sequencer, writes its cells, cosim and ready views into build/ and runs the channel bench at the typical corner |
 | `make test` | runs the Tcl measurement tests, the sequencer's RTL test and `signoff run signoff/lerlogfilter.toml` |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a run of about an hour on 8 cores (estimate from the CPU times in section 3). The other tools are ngspice, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make `signoff run` take 54 minutes of wall time and 314 CPU minutes on 8 cores (measured on this netlist in a working tree), which misses the aim of 30 minutes for the whole CI, for the reason given in doc/failures/simulation-cost.md. The other tools are ngspice, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
