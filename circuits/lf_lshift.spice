@@ -57,9 +57,9 @@ xw16 x   vdd_s c15 vdd lf_lshift_seg
 * chain node capacitors
 * Each chain node has only the junctions of two minimum devices. When x
 * steps, the channel charge of the long devices then swings those nodes by
-* volts in simulation, and the transient stops. 6 fF on each keeps them
-* within the supplies. They go to vdd, so that a vdd ramp lifts the chain
-* and x with it and y stays low.
+* volts in simulation, and the transient stops. With 6 fF on each they stay
+* within a junction drop of the supplies. The capacitors go to vdd, so that
+* a vdd ramp lifts the chain and x with it and y stays low.
 xc1   c1   vdd cap_cmim w=2u l=2u
 xc2   c2   vdd cap_cmim w=2u l=2u
 xc3   c3   vdd cap_cmim w=2u l=2u
