@@ -91,8 +91,8 @@ proc post::floquet {} {
     }
 
     # reference trajectory periodic over the sampled phases
-    set swing [expr {[signal::worst [window $t $a $pulse [expr {$pulse + $period}]] max]
-                   - [signal::worst [window $t $a $pulse [expr {$pulse + $period}]] min]}]
+    set cycle [window $t $a $pulse [expr {$pulse + $period}]]
+    set swing [expr {[signal::worst $cycle max] - [signal::worst $cycle min]}]
     set drift 0.0
     for {set step 0} {$step <= 8} {incr step} {
         set time [expr {$pulse + (0.2 + 0.05 * $step) * $period}]
