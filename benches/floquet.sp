@@ -7,9 +7,8 @@
 * view and take the same 80% tone, so they share every time point. Channel
 * b gets a 2 us pulse of 50 nA after one period, and the difference of the
 * outputs then decays with the Floquet exponent, which meas/post.tcl fits
-* over whole periods. The 5 kHz tone lies below f0 at every corner. At the
-* slow corner, where the tones bench does not finish, this bench's own
-* exponent puts f0 near 5.7 kHz. The pulse leaves a difference of about
+* over whole periods. The 5 kHz tone lies below f0 at every corner, whose
+* lowest is 6.2 kHz at slow in the tones bench. The pulse leaves a difference of about
 * 4% of IA, small enough to stay linear and large enough that one period
 * later it is still well above the numerical floor.
 .param ftone  = 5k
