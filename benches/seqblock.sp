@@ -118,9 +118,11 @@ let tolerance  = 0.1 * period
 * above half of vdd_d counts, because both sit near 0 V in power-down. Every
 * flop must read low 5 ns before that end.
 
+* Counts are a mean times a length, which can miss an integer by one
+* rounding step, so they are rounded before any comparison.
 let rb_up     = rb gt vdd_d_half
 let rb_steps  = rb_up[1,npts-1] - rb_up[0,npts-2]
-let releases  = mean(rb_steps gt 0.5) * length(rb_steps)
+let releases  = floor(mean(rb_steps gt 0.5) * length(rb_steps) + 0.5)
 let supplied  = vs gt vdd_d_half
 let rb_rel    = (rb - 0.5 * vs) * supplied - vdd_d_v * (1 - supplied)
 let ratio_min = 10
@@ -191,7 +193,7 @@ while k le wakeups
   let checks[0] = ((en_up - rel) gt period) & ((en_up - rel) lt 4 * period)
   let checks[1] = abs(bo_up - en_up) lt tolerance
   let checks[2] = abs(is_up - en_up) lt tolerance
-  let phase_errors = phase_errors + length(checks) - mean(checks) * length(checks)
+  let phase_errors = phase_errors + floor(length(checks) * (1 - mean(checks)) + 0.5)
   let k = k + 1
 end
 
@@ -216,7 +218,7 @@ if full eq 0
   let checks[2] = bo_end gt vdd_half
   let checks[3] = pr_max lt vdd_tenth
   let checks[4] = rd_max lt 0.1 * vdd_d_v
-  let phase_errors = phase_errors + length(checks) - mean(checks) * length(checks)
+  let phase_errors = phase_errors + floor(length(checks) * (1 - mean(checks)) + 0.5)
 else
   * first wake-up into precharge, second one whole and into the idle state
   meas tran bo1    when v(boost)=vdd_half rise=1 from=$&trel1
@@ -248,7 +250,7 @@ else
   let checks[9]  = pr_idle lt vdd_tenth
   let checks[10] = is_idle lt vdd_tenth
   let checks[11] = rd_idle gt 0.9 * vdd_d_v
-  let phase_errors = phase_errors + length(checks) - mean(checks) * length(checks)
+  let phase_errors = phase_errors + floor(length(checks) * (1 - mean(checks)) + 0.5)
 
   let t_idle_from = tend - 5 * period
   meas tran idd_idle avg i(vddd) from=$&t_idle_from to=$&tend
