@@ -311,6 +311,10 @@ XMsc     vbpc_drive sb nkc   vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1
 * limit each pull to about 0.9 uA at 3.3 V, and cut it in power-down
 XMske    nk    en    vss   vss sg13_hv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMskc    nkc   en    vss   vss sg13_hv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The long devices' channel charge swung nk and nkc by volts while en
+* ramped with vdd, and the transient stopped. A small MIM holds each node.
+XCnk     nk    vss   cap_cmim w=3u l=3u
+XCnkc    nkc   vss   cap_cmim w=3u l=3u
 
 * ----------------------------------------------------------------------------
 * Boost
@@ -326,6 +330,8 @@ XMskc    nkc   en    vss   vss sg13_hv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps
 XMbe     nk    boost nb    vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * long, about 0.3 uA at 3.3 V
 XMb      nb    en    vss   vss sg13_hv_nmos w=0.3u l=300u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* holds nb against the channel charge of XMb, as XCnk
+XCnb     nb    vss   cap_cmim w=4u l=4u
 
 * ----------------------------------------------------------------------------
 * Power-down
