@@ -2,6 +2,29 @@
 * lf_bias.spice    PTAT bias generator, cascode biases and start-up
 * ============================================================================
 
+* ----------------------------------------------------------------------------
+* Junction of 16 instances
+* ----------------------------------------------------------------------------
+
+.subckt lf_bias_j16 c b e vss
+XQ1 c b e vss npn13G2 Nx=1 selft=0
+XQ2 c b e vss npn13G2 Nx=1 selft=0
+XQ3 c b e vss npn13G2 Nx=1 selft=0
+XQ4 c b e vss npn13G2 Nx=1 selft=0
+XQ5 c b e vss npn13G2 Nx=1 selft=0
+XQ6 c b e vss npn13G2 Nx=1 selft=0
+XQ7 c b e vss npn13G2 Nx=1 selft=0
+XQ8 c b e vss npn13G2 Nx=1 selft=0
+XQ9 c b e vss npn13G2 Nx=1 selft=0
+XQ10 c b e vss npn13G2 Nx=1 selft=0
+XQ11 c b e vss npn13G2 Nx=1 selft=0
+XQ12 c b e vss npn13G2 Nx=1 selft=0
+XQ13 c b e vss npn13G2 Nx=1 selft=0
+XQ14 c b e vss npn13G2 Nx=1 selft=0
+XQ15 c b e vss npn13G2 Nx=1 selft=0
+XQ16 c b e vss npn13G2 Nx=1 selft=0
+.ends lf_bias_j16
+
 .subckt lf_bias_body vdd vss en en_b boost vbp vbpc vbnc vbp_drive vbpc_drive
 
 * ----------------------------------------------------------------------------
@@ -11,15 +34,15 @@
 * and a unit of the same gate bias carries I0. Units: 1.5u/75u main (112 um2,
 * |VGS-VT| near 0.4 V at I0) under a 4u/1u cascode in weak inversion.
 
-* P1 feeds the vbnc stack, P2 feeds the Q2 diode
+* P1 feeds the vst stack, P2 feeds the Q2 diode
 XP1m0    p1m0  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XP1c0    vbnc  vbpc  p1m0  vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP1c0    vst   vbpc  p1m0  vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP1m1    p1m1  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XP1c1    vbnc  vbpc  p1m1  vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP1c1    vst   vbpc  p1m1  vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP1m2    p1m2  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XP1c2    vbnc  vbpc  p1m2  vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP1c2    vst   vbpc  p1m2  vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP1m3    p1m3  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XP1c3    vbnc  vbpc  p1m3  vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP1c3    vst   vbpc  p1m3  vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP2m0    p2m0  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XP2c0    vb    vbpc  p2m0  vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP2m1    p2m1  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -185,12 +208,12 @@ XQ2_127  vb    vb    re    vss npn13G2 Nx=1 selft=0
 XR       re    vss   vss   rppd w=0.5u l=25u b=19
 
 * ----------------------------------------------------------------------------
-* vbnc stack
+* P1 stack
 * ----------------------------------------------------------------------------
-* vbnc = 2 VBE + 17*R*I2. The PTAT drop across Rx cancels the VBE slope, so
-* vbnc stays near 2.0 V over temperature and supply. Rx segments equal R
+* vst = 2 VBE + 17*R*I2. The PTAT drop across Rx cancels the VBE slope, so
+* vst stays near 2.0 V over temperature and supply. Rx segments equal R
 * for ratio matching.
-XRx0     vbnc  rx1   vss   rppd w=0.5u l=25u b=19
+XRx0     vst   rx1   vss   rppd w=0.5u l=25u b=19
 XRx1     rx1   rx2   vss   rppd w=0.5u l=25u b=19
 XRx2     rx2   rx3   vss   rppd w=0.5u l=25u b=19
 XRx3     rx3   rx4   vss   rppd w=0.5u l=25u b=19
@@ -252,7 +275,7 @@ XPh2b    vbp_drive ph vdd   vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.6
 * Internal cascode gate
 * ----------------------------------------------------------------------------
 * vbx, three VBE above vss, keeps the HBT collectors of the loop under
-* 1.5 V. It is not taken from vbnc because vbnc drops while the stack
+* 1.5 V. It is not taken from vst because vst drops while the stack
 * charges.
 * a fifth of a unit, 10 nA
 XPvx     vbx   vbp   vdd   vdd sg13_hv_pmos w=0.3u l=75u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -283,13 +306,13 @@ XMcr     vbpc_drive vbx nr    vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=2
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* Ms kicks the loop out of its zero state: with vbnc at vss it pulls vbp
-* into vbnc until vbnc is within a threshold of vbp. It is off at the
-* operating point, where vbp - vbnc is at most 0.55 V.
+* Ms kicks the loop out of its zero state: with vst at vss it pulls vbp
+* into vst until vst is within a threshold of vbp. It is off at the
+* operating point, where vbp - vst is at most 0.55 V.
 * switch, minimum length
 XMse     ns1   en_b  vbp_drive vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * short, for a strong kick
-XMs      vbnc  vbnc  ns1   vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs      vst   vst   ns1   vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Detector: Pdet (half a unit) against Qdet (a fifth of Qs). Below about half
 * the final current Qs carries most of P1 and Qdet wins, s is low and Msn
@@ -334,18 +357,39 @@ XMb      nb    en    vss   vss sg13_hv_nmos w=0.3u l=300u as=0.102p ad=0.102p ps
 XCnb     nb    vss   cap_cmim w=4u l=4u
 
 * ----------------------------------------------------------------------------
+* Cascode gate
+* ----------------------------------------------------------------------------
+* vbnc drives the collector cascodes of lf_core. It is a replica of the
+* tallest core stack, three junctions, under a copy of one cascode with the
+* same body effect, so every top collector of the core sits about at its
+* base at every corner. A vbnc fixed near 2.0 V left the top devices 0.44 V
+* into saturation at 0 C on the slow corner, and the output's second
+* harmonic rose to -31 dBc there.
+* one unit, I0; it leaves its saturation at 2.7 V and 0 C, which only
+* lowers vbnc by tens of millivolts
+XPn      vbnc  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* one core cascode
+XMn      vbnc  vbnc  nn3   vss sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* 16 instances a junction, 3 nA each, about 0.1 V of collector-base margin
+* over the core's 0.8 nA
+XQn3     nn3   nn3   nn2   vss lf_bias_j16
+XQn2     nn2   nn2   nn1   vss lf_bias_j16
+XQn1     nn1   nn1   vss   vss lf_bias_j16
+
+* ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
-* vbp and ph to vdd, vbpc, vbnc, vb and s to vss. vbpc goes low, not high,
+* vbp and ph to vdd, vbpc, vst, vbnc, vb and s to vss. vbpc goes low, not high,
 * so that the cascodes are on when the mains turn on again and no main
 * drain floats up to vdd and dumps its charge into an output.
 * switches, minimum size
 XMpu1    vbp_drive en vdd   vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpu2    ph    en    vdd   vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpd1    vbnc  en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd1    vst   en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd2    vbpc_drive en_b vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd3    vb    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd4    s     en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpd17   vbnc  en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * nodes between two off devices, held at vss
 * Held only by junction leakage, these nodes have about 1e-12 S to a rail,
@@ -369,7 +413,8 @@ XMpd16   nb    en_b  vss   vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1
 * ----------------------------------------------------------------------------
 XWbp     vbp   vss   cparasitic c=30f
 XWbpc    vbpc  vss   cparasitic c=20f
-XWbnc    vbnc  vss   cparasitic c=20f
+XWst     vst   vss   cparasitic c=20f
+XWbnc    vbnc  vss   cparasitic c=40f
 XWvb     vb    vss   cparasitic c=10f
 XWc1     c1    vss   cparasitic c=10f
 
