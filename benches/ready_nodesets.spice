@@ -10,7 +10,8 @@
 * vdd_step = vdd - 3.3 and temp_step = run temperature - 27 first.
 
 * bias
-.nodeset v(xdut.vbnc)                       = {2.015 - 0.027*vdd_step - 0.0002*temp_step}
+.nodeset v(xdut.vbnc)                       = {2.288 - 0.0092*temp_step}
+.nodeset v(xdut.xbias.xbody.vst)            = {2.015 - 0.027*vdd_step - 0.0002*temp_step}
 .nodeset v(xdut.vbp)                        = {2.223 + 1.078*vdd_step - 0.0004*temp_step}
 .nodeset v(xdut.vbpc)                       = {2.083 + 1.067*vdd_step - 0.0012*temp_step}
 .nodeset v(xdut.xbias.xbody.c1)             = {0.522 - 0.011*vdd_step - 0.0018*temp_step}
@@ -255,7 +256,8 @@
 .nodeset v(xdut.xlpr.ya_b)                  = {vdd}
 
 * bias of the load
-.nodeset v(xload.vbnc)                      = {2.015 - 0.027*vdd_step - 0.0002*temp_step}
+.nodeset v(xload.vbnc)                      = {2.288 - 0.0092*temp_step}
+.nodeset v(xload.xbias.xbody.vst)           = {2.015 - 0.027*vdd_step - 0.0002*temp_step}
 .nodeset v(xload.vbp)                       = {2.223 + 1.078*vdd_step - 0.0004*temp_step}
 .nodeset v(xload.vbpc)                      = {2.083 + 1.067*vdd_step - 0.0012*temp_step}
 .nodeset v(xload.xbias.xbody.c1)            = {0.522 - 0.011*vdd_step - 0.0018*temp_step}
