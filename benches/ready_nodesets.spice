@@ -8,10 +8,15 @@
 * converged operating points at the three corners at 27 and 70 C. A deck
 * includes this file where the channel's xdut and xload are, and defines
 * vdd_step = vdd - 3.3 and temp_step = run temperature - 27 first.
+* vbnc's replica stack (nn1 to nn3) and the core's collectors take the
+* converged point at typical and 27 C with the junctions' temperature slope.
 
 * bias
 .nodeset v(xdut.vbnc)                       = {2.288 - 0.0092*temp_step}
 .nodeset v(xdut.xbias.xbody.vst)            = {2.015 - 0.027*vdd_step - 0.0002*temp_step}
+.nodeset v(xdut.xbias.xbody.nn3)            = {1.538 - 0.0066*temp_step}
+.nodeset v(xdut.xbias.xbody.nn2)            = {1.025 - 0.0044*temp_step}
+.nodeset v(xdut.xbias.xbody.nn1)            = {0.513 - 0.0022*temp_step}
 .nodeset v(xdut.vbp)                        = {2.223 + 1.078*vdd_step - 0.0004*temp_step}
 .nodeset v(xdut.vbpc)                       = {2.083 + 1.067*vdd_step - 0.0012*temp_step}
 .nodeset v(xdut.xbias.xbody.c1)             = {0.522 - 0.011*vdd_step - 0.0018*temp_step}
@@ -81,9 +86,9 @@
 .nodeset v(xdut.n_c1)                       = {0.502 - 0.014*vdd_step - 0.0019*temp_step}
 .nodeset v(xdut.n_c2)                       = {0.505 - 0.015*vdd_step - 0.0020*temp_step}
 .nodeset v(xdut.xcore.cz)                   = {1.013 - 0.073*vdd_step}
-.nodeset v(xdut.xcore.xbody.col)            = {1.340 + 0.110*vdd_step + 0.0006*temp_step}
-.nodeset v(xdut.xcore.xbody.col4)           = {1.321 + 0.113*vdd_step + 0.0007*temp_step}
-.nodeset v(xdut.xcore.xbody.colout)         = {1.319 + 0.113*vdd_step + 0.0007*temp_step}
+.nodeset v(xdut.xcore.xbody.col)            = {1.560 - 0.0066*temp_step}
+.nodeset v(xdut.xcore.xbody.col4)           = {1.540 - 0.0066*temp_step}
+.nodeset v(xdut.xcore.xbody.colout)         = {1.538 - 0.0066*temp_step}
 .nodeset v(xdut.xcore.xbody.lift)           = {0.496 - 0.011*vdd_step - 0.0019*temp_step}
 .nodeset v(xdut.xcore.xbody.m1)             = {0.973 - 0.022*vdd_step - 0.0039*temp_step}
 .nodeset v(xdut.xcore.xbody.m2)             = {0.978 - 0.024*vdd_step - 0.0040*temp_step}
@@ -258,6 +263,9 @@
 * bias of the load
 .nodeset v(xload.vbnc)                      = {2.288 - 0.0092*temp_step}
 .nodeset v(xload.xbias.xbody.vst)           = {2.015 - 0.027*vdd_step - 0.0002*temp_step}
+.nodeset v(xload.xbias.xbody.nn3)           = {1.538 - 0.0066*temp_step}
+.nodeset v(xload.xbias.xbody.nn2)           = {1.025 - 0.0044*temp_step}
+.nodeset v(xload.xbias.xbody.nn1)           = {0.513 - 0.0022*temp_step}
 .nodeset v(xload.vbp)                       = {2.223 + 1.078*vdd_step - 0.0004*temp_step}
 .nodeset v(xload.vbpc)                      = {2.083 + 1.067*vdd_step - 0.0012*temp_step}
 .nodeset v(xload.xbias.xbody.c1)            = {0.522 - 0.011*vdd_step - 0.0018*temp_step}
