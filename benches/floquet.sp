@@ -5,12 +5,13 @@
 
 * Two equal channels start from the enabled operating point of the ready
 * view and take the same 80% tone, so they share every time point. Channel
-* b gets a 2 us pulse of 50 nA after one period, and the difference of the
+* b gets a 6 us pulse of 50 nA after one period, and the difference of the
 * outputs then decays with the Floquet exponent, which meas/post.tcl fits
 * over whole periods. The 5 kHz tone lies below f0 at every corner, whose
-* lowest is 6.2 kHz at slow in the tones bench. The pulse leaves a difference of about
-* 4% of IA, small enough to stay linear and large enough that one period
-* later it is still well above the numerical floor.
+* lowest is 6.2 kHz at slow in the tones bench. The pulse leaves a difference
+* of about 11% of IA. At typical the difference falls by about 400 times a
+* period, and a 2 us pulse left only four of the nine phases above ten times
+* the numerical floor one period later.
 .param ftone  = 5k
 .param tpulse = {1/ftone}
 .csparam ftone = {ftone}
@@ -58,7 +59,7 @@ Xb       vdd vdd_d vdd_n pd clk in_b channel
 .func ia() {abs(i(v.xa.vprobe))}
 Bin_a    0      in_a   i = 0.8*ia()*sin(2*pi*ftone*time)
 Bin_b    0      in_b   i = 0.8*ia()*sin(2*pi*ftone*time)
-Ipulse   0      in_b   pwl(0 0 {tpulse} 0 {tpulse + 10n} 50n {tpulse + 2u} 50n {tpulse + 2.01u} 0)
+Ipulse   0      in_b   pwl(0 0 {tpulse} 0 {tpulse + 10n} 50n {tpulse + 6u} 50n {tpulse + 6.01u} 0)
 
 * ----------------------------------------------------------------------------
 * Operating point and run

@@ -62,7 +62,7 @@ proc post::wake {} {
 }
 
 # The floquet bench writes its tone frequency to tone.txt and disturbs
-# channel b for 2 us at one period. The difference of the outputs is
+# channel b for 6 us at one period. The difference of the outputs is
 # sampled at whole periods, at nine phases from 0.2 to 0.6 periods after
 # the pulse, and each phase gives the slope of ln|difference| over the
 # samples that stay 10 times above the floor, the largest difference in the
