@@ -14,7 +14,10 @@ lf_bias and lf_src block bench: start-up, operating point and power-down
 .include ../../circuits/lf_bias.spice
 .include ../../circuits/lf_src.spice
 
-.option num_threads=1 method=gear reltol=1e-4
+* The tight truncation and charge tolerances carry the run through en
+* falling, where it stopped with "timestep too small" in Q1 at the typical
+* or fast corner with any of the other option sets tried.
+.option num_threads=1 method=gear reltol=1e-4 abstol=1e-14 rshunt=1e12 trtol=1 chgtol=1e-16
 
 * ----------------------------------------------------------------------------
 * Timing

@@ -22,8 +22,9 @@ lf_in block bench: wake-up of the input path through the bias phase
 .include ../../circuits/lf_in.spice
 
 * abstol 1e-14, because with the default the slow corner stopped with
-* "timestep too small" in lf_bias at 17 us
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12 klu abstol=1e-14
+* "timestep too small" in lf_bias at 17 us. No KLU: with it the slow corner
+* stopped the same way at 14 us, and the run takes only seconds without.
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12 abstol=1e-14 trtol=1 chgtol=1e-16
 
 * ----------------------------------------------------------------------------
 * Timing

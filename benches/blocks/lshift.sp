@@ -6,6 +6,7 @@
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd_v   = 3.3
 .param vdd_d_v = 1.2
