@@ -10,6 +10,7 @@ all: netlists channel
 
 include mk/logic.mk
 include mk/meas.mk
+include mk/crossings.mk
 
 netlists: $(LOGIC_VIEWS)
 
