@@ -99,7 +99,7 @@ The CPU time of each bench at the typical corner, one thread, is listed in the f
 | loops | 97 | startup | 35 (44 at slow, 35 at fast) |
 | pdown | 102 at fast | seqblock | 332 |
 
-The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2.
+The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2. The same decks at six crossings of process, passives, temperature and supply, with the tones and sequencer benches at some of them, are recorded in doc/crossings.md. No crossing misses a row.
 
 ## 4 Use
 
@@ -109,5 +109,6 @@ Two commands build and check everything on a fresh machine.
 |---|---|
 | `make` | synthesises the sequencer, writes its cells, cosim and ready views into build/ and runs the channel bench at the typical corner |
 | `make test` | runs the Tcl measurement tests, the sequencer's RTL test and `signoff run signoff/lerlogfilter.toml` |
+| `make -j2 crossings` | runs the block decks of benches/blocks/ at the specification's corners and at the crossings of flow/crossings.toml, outside CI; `make crossings-seqblock` and `make crossings-tones` run those sign-off benches at the crossings named in CROSSING_CORNERS |
 
 The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a clean-clone `.ci/run` of this netlist take 38 minutes of wall time and 282 CPU minutes on 8 cores, which misses the aim of 30 minutes for the whole CI, for the reason given in doc/failures/simulation-cost.md. The other tools are ngspice, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
