@@ -30,6 +30,8 @@ The commands are listed in the following table. Each block deck of benches/block
 
 The runner copies each hand deck with the corner's model sections, temperature and supplies substituted and stops if any of those lines is missing or doubled. The input and core decks take I0 and vbnc from the bias deck of the same corner, and the precharge deck holds the core nodes at 0.56, 0.50 and 0.45 V at 0, 27 and 70 °C, the levels its own header gives for the three corners. The figures of the three specification corners in sections 2 to 6 come from the same command, so they may differ slightly from the block datasheets, which were run on earlier netlists.
 
+These runs were made on the netlist before vbnc, the gate of the core's collector cascodes, got its own replica branch in lf_bias, and before the capacitors on that block's start-up nodes. Those changes move vbnc and the core's collector voltages, so the core and bias figures below stand for the earlier netlist and were not rerun. The whole-channel thd, wake and dcgain benches were not run at the crossings.
+
 ## 2 Bias (lf_bias with lf_src)
 
 The bias deck's figures are listed in the following table. Settling is the last entry of I0 into a band of 1% about its value 1 µs before en falls, counted from en, with the 10 µs boost pulse of the deck.
