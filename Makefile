@@ -4,14 +4,29 @@
 
 CONFIG := signoff/lerlogfilter.toml
 
-.PHONY: all netlists channel test test-signoff clean
+.PHONY: all netlists layout channel test test-signoff clean
 
-all: netlists channel
+all: netlists layout channel
 
 include mk/logic.mk
 include mk/meas.mk
 
 netlists: $(LOGIC_VIEWS)
+
+# ----------------------------------------------------------------------------
+# Layout of the filter core
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/lf_core.gds
+
+build/lf_core.gds: layout/lf_core.tcl
+	@mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lf_core.tcl $@ < /dev/null > build/lf_core.magic.log 2>&1 \
+	    || { tail -20 build/lf_core.magic.log >&2; exit 1; }
+	@test -s $@
 
 # ----------------------------------------------------------------------------
 # Channel bench at the typical corner
@@ -24,9 +39,10 @@ channel: netlists
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: netlists test-meas test-rtl test-signoff
+test: netlists layout test-meas test-rtl test-signoff
 
-test-signoff: netlists
+test-signoff: netlists layout
+	signoff run signoff/lf_core.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -144,17 +144,6 @@ XMd10    p      en_b   vss    vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204
 XMd11    i0_n   en_b   vss    vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMu1     p4     en     vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* estimated wire loads
-* The lower plates of all MIM units are Metal5 on lift: about 27,000 um2 at
-* 7.1 aF/um2 to substrate, which cap_cmim does not model, and the routing.
-XWa      in     vss    cparasitic c=20f
-XWb      n_c2   vss    cparasitic c=30f
-XWc1     n_c1   vss    cparasitic c=30f
-XWd      i0_d   vss    cparasitic c=20f
-XWf      i0_f   vss    cparasitic c=20f
-XWl      lift   vss    cparasitic c=235f
-XWt1     c1_top vss    cparasitic c=15f
-XWt2     c2_top vss    cparasitic c=25f
 .ends lf_core_body
 
 * ----------------------------------------------------------------------------
