@@ -82,17 +82,25 @@ set band_nets {vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b
 set band_y0     10.0
 set band_pitch  2.0
 set band_x1     2.0
-set band_x2     640.0
 set track_index 0
 foreach net $band_nets {
     set track($net) [expr {$band_y0 + $track_index * $band_pitch}]
-    rect m4 $band_x1 [expr {$track($net) - 0.4}] $band_x2 [expr {$track($net) + 0.4}]
+    set span($net) {1e9 -1e9}
     incr track_index
 }
 set band_top [expr {$band_y0 + $track_index * $band_pitch}]
 
+# Each track runs only as far as its last drop, which keeps the coupling
+# between tracks low.
+proc reach {net x} {
+    global span
+    lassign $span($net) x1 x2
+    set span($net) [list [expr {min($x1, $x - 1.0)}] [expr {max($x2, $x + 1.0)}]]
+}
+
 proc drop_m3 {net x y} {
     global track
+    reach $net $x
     if {$y > $track($net)} {
         rect m3 [expr {$x - 0.2}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] $y
     } else {
@@ -243,30 +251,43 @@ foreach net $trunk_nets {
 # ----------------------------------------------------------------------------
 # Seven by seven MIM sites: C1 at the centre with its fixed part in the
 # middle, C2 in the ring around it with its fixed part in a corner, and a
-# ring of dummies outside. All lower plates lie on one Metal5 plane, the
-# lifted node. Each top plate reaches its own TopMetal2 column, which drops
-# onto its track in the band.
+# ring of dummies outside. Metal5 straps join the lower plates of the inner
+# sites to the lifted node, and those of the outer ring to vss, so that the
+# ring's plates do not load the lifted node. Every dummy's top plate is
+# tied to its lower plate. Each top plate of C1 and C2 reaches its own
+# TopMetal2 column, which drops onto its track in the band.
 set cap_pitch 44.0
 set cap_x0    270.0
 set cap_y0    [expr {$band_top + 10.0}]
-set unit_w    36.35
 
 set cap_site {
     {d d     d     d     d     d     d}
     {d c2fix c2    c2    c2    c2    d}
-    {d c2    d     c1    d     c2    d}
+    {d c2    i     c1    i     c2    d}
     {d c2    c1    c1fix c1    c2    d}
-    {d c2    d     c1    d     c2    d}
+    {d c2    i     c1    i     c2    d}
     {d c2    c2    c2    c2    c2    d}
     {d d     d     d     d     d     d}
 }
 array set cap_net {c1 c1_top c1fix n_c1 c2 c2_top c2fix n_c2}
-array set cap_size {c1 36.35 c2 36.35 d 36.35 c1fix 18.3 c2fix 35.55}
+array set cap_size {c1 36.35 c2 36.35 d 36.35 i 36.35 c1fix 18.3 c2fix 35.55}
 array set cap_column {c2_top -12.0 c1_top -4.0 n_c1 4.0 n_c2 12.0}
-
 set cap_x1 [expr {$cap_x0 + 7 * $cap_pitch}]
 set cap_y1 [expr {$cap_y0 + 7 * $cap_pitch}]
-rect m5 $cap_x0 $cap_y0 $cap_x1 $cap_y1
+
+proc site_x {column} {
+    global cap_x0 cap_pitch
+    return [expr {$cap_x0 + ($column + 0.5) * $cap_pitch}]
+}
+
+proc site_y {row} {
+    global cap_y0 cap_pitch
+    return [expr {$cap_y0 + ($row + 0.5) * $cap_pitch}]
+}
+
+proc outer {column row} {
+    return [expr {$column == 0 || $column == 6 || $row == 0 || $row == 6}]
+}
 
 set cap_count 0
 set used_columns {}
@@ -274,21 +295,37 @@ for {set row 0} {$row < 7} {incr row} {
     for {set column 0} {$column < 7} {incr column} {
         set kind [lindex $cap_site $row $column]
         set size $cap_size($kind)
-        set xc [expr {$cap_x0 + ($column + 0.5) * $cap_pitch}]
-        set yc [expr {$cap_y0 + ($row + 0.5) * $cap_pitch}]
+        set xc [site_x $column]
+        set yc [site_y $row]
         set ll [expr {$size / 2.0 + 0.6}]
         box [um [expr {$xc - $ll}]] [um [expr {$yc - $ll}]] [um [expr {$xc - $ll}]] [um [expr {$yc - $ll}]]
         magic::gencell sg13g2::cap_cmim c_[incr cap_count] w $size l $size wmax 40 lmax 40
-        if {$kind eq "d"} {
-            # dummy top plate onto the plane through a tab in the gap
-            set half [expr {$size / 2.0 - 0.2}]
-            rect m6 [expr {$xc - 0.9}] [expr {$yc + $half - 1.0}] [expr {$xc + 0.9}] [expr {$yc + $size / 2.0 + 4.0}]
-            via56 $xc [expr {$yc + $size / 2.0 + 3.0}]
+        if {$kind in {d i}} {
+            # top plate down to the lower plate through a tab above it
+            set edge [expr {$yc + $size / 2.0}]
+            rect m6 [expr {$xc - 0.9}] [expr {$edge - 1.2}] [expr {$xc + 0.9}] [expr {$edge + 4.0}]
+            rect m5 [expr {$xc - 2.0}] [expr {$edge}] [expr {$xc + 2.0}] [expr {$edge + 4.0}]
+            via56 $xc [expr {$edge + 3.0}]
         } else {
             set net $cap_net($kind)
             set xt [expr {$xc + $cap_column($net)}]
             via67 $xt $yc
-            lappend used_columns [list $net $xt $column]
+            lappend used_columns [list $net $xt $column $yc]
+        }
+    }
+}
+
+# lower plate straps, none between the lifted node and the ring; the ring
+# is opened at its lower left, where the lifted node leaves the array
+for {set row 0} {$row < 7} {incr row} {
+    for {set column 0} {$column < 7} {incr column} {
+        set here [outer $column $row]
+        if {$column < 6 && $here == [outer [expr {$column + 1}] $row]
+                && !($row == 0 && $column == 0)} {
+            rect m5 [site_x $column] [expr {[site_y $row] - 2.0}] [site_x [expr {$column + 1}]] [expr {[site_y $row] + 2.0}]
+        }
+        if {$row < 6 && $here == [outer $column [expr {$row + 1}]]} {
+            rect m5 [expr {[site_x $column] - 2.0}] [site_y $row] [expr {[site_x $column] + 2.0}] [site_y [expr {$row + 1}]]
         }
     }
 }
@@ -299,17 +336,31 @@ foreach entry $used_columns {
     lassign $entry net xt column
     if {"$net $column" in $drawn} continue
     lappend drawn "$net $column"
-    set top [expr {$cap_y1 - 4.0}]
+    set top 0
+    foreach other $used_columns {
+        lassign $other other_net other_x other_column other_y
+        if {$other_net eq $net && $other_column == $column} {
+            set top [expr {max($top, $other_y + 1.5)}]
+        }
+    }
     rect m7 [expr {$xt - 1.2}] [expr {$track($net) - 1.5}] [expr {$xt + 1.2}] $top
     via67 $xt $track($net)
     via56 $xt $track($net)
     via45 $xt $track($net)
+    reach $net $xt
 }
 
-# plane onto the lifted node's track
-set xl [expr {$cap_x0 + 3.0}]
-rect m5 [expr {$xl - 1.0}] [expr {$track(lift) - 0.5}] [expr {$xl + 1.0}] $cap_y0
+# lifted node from the lower left inner site, ring to vss from its corner
+set xl [expr {$cap_x0 + $cap_pitch}]
+set yl [site_y 1]
+rect m5 [expr {$xl - 1.0}] [expr {$track(lift) - 0.5}] [expr {$xl + 1.0}] [expr {$yl + 2.0}]
+rect m5 [expr {$xl - 1.0}] [expr {$yl - 2.0}] [site_x 1] [expr {$yl + 2.0}]
 via45 $xl $track(lift)
+reach lift $xl
+set xv [expr {[site_x 0] - 8.0}]
+rect m5 [expr {$xv - 1.0}] [expr {$track(vss) - 0.5}] [expr {$xv + 1.0}] [site_y 0]
+via45 $xv $track(vss)
+reach vss $xv
 
 # ----------------------------------------------------------------------------
 # MOS devices
@@ -344,7 +395,7 @@ set mos_list {
 }
 
 set mos_y0   -70.0
-set mos_x    [expr {$cap_x0 - 5.0}]
+set mos_x    68.0
 set well_x1  {}
 set known_cells [cellname list children lf_core]
 
@@ -436,9 +487,23 @@ set zt [expr {$mos_y0 + 8.6}]
 rect m6 [expr {$zc - 1.0}] $zt [expr {$zc + 1.0}] $track(cz)
 via56 $zc $track(cz)
 via45 $zc $track(cz)
+reach cz $zc
 set zb [expr {$xz + 16.6}]
 rect m5 [expr {$zb - 0.5}] [expr {$mos_y0 + 10.0}] [expr {$zb + 0.5}] $track(vss)
 via45 $zb $track(vss)
+reach vss $zb
+
+# ----------------------------------------------------------------------------
+# Tracks
+# ----------------------------------------------------------------------------
+foreach net $band_nets {
+    lassign $span($net) x1 x2
+    if {$x1 > $x2} {
+        set span($net) [list $band_x1 $band_x1]
+        lassign $span($net) x1 x2
+    }
+    rect m4 $x1 [expr {$track($net) - 0.4}] [expr {max($x2, $x1 + 5.0)}] [expr {$track($net) + 0.4}]
+}
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -446,7 +511,8 @@ via45 $zb $track(vss)
 set port_nets {vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top}
 set index 1
 foreach net $port_nets {
-    box [um [expr {$band_x1 + 0.2}]] [um [expr {$track($net) - 0.3}]] [um [expr {$band_x1 + 0.8}]] [um [expr {$track($net) + 0.3}]]
+    set x1 [lindex $span($net) 0]
+    box [um [expr {$x1 + 0.2}]] [um [expr {$track($net) - 0.3}]] [um [expr {$x1 + 0.8}]] [um [expr {$track($net) + 0.3}]]
     label $net c metal4
     port make $index
     incr index
