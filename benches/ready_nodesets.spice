@@ -7,7 +7,9 @@
 * state. Each value below is a fit, linear in vdd and temperature, of the
 * converged operating points at the three corners at 27 and 70 C. A deck
 * includes this file where the channel's xdut and xload are, and defines
-* vdd_step = vdd - 3.3 and temp_step = run temperature - 27 first.
+* vdd_step = vdd - 3.3 and temp_step = run temperature - 27 first. The
+* core's inner nodes carry the flat names of its extracted netlist
+* (xcore.xbody_lift for the schematic's xcore.xbody.lift).
 
 * bias
 .nodeset v(xdut.vbnc)                       = {2.015 - 0.027*vdd_step - 0.0002*temp_step}
@@ -80,19 +82,19 @@
 .nodeset v(xdut.n_c1)                       = {0.502 - 0.014*vdd_step - 0.0019*temp_step}
 .nodeset v(xdut.n_c2)                       = {0.505 - 0.015*vdd_step - 0.0020*temp_step}
 .nodeset v(xdut.xcore.cz)                   = {1.013 - 0.073*vdd_step}
-.nodeset v(xdut.xcore.xbody.col)            = {1.340 + 0.110*vdd_step + 0.0006*temp_step}
-.nodeset v(xdut.xcore.xbody.col4)           = {1.321 + 0.113*vdd_step + 0.0007*temp_step}
-.nodeset v(xdut.xcore.xbody.colout)         = {1.319 + 0.113*vdd_step + 0.0007*temp_step}
-.nodeset v(xdut.xcore.xbody.lift)           = {0.496 - 0.011*vdd_step - 0.0019*temp_step}
-.nodeset v(xdut.xcore.xbody.m1)             = {0.973 - 0.022*vdd_step - 0.0039*temp_step}
-.nodeset v(xdut.xcore.xbody.m2)             = {0.978 - 0.024*vdd_step - 0.0040*temp_step}
-.nodeset v(xdut.xcore.xbody.m3)             = {0.980 - 0.025*vdd_step - 0.0040*temp_step}
-.nodeset v(xdut.xcore.xbody.m4)             = {0.978 - 0.024*vdd_step - 0.0040*temp_step}
-.nodeset v(xdut.xcore.xbody.m7)             = {0.977 - 0.024*vdd_step - 0.0039*temp_step}
-.nodeset v(xdut.xcore.xbody.m8)             = {0.974 - 0.023*vdd_step - 0.0039*temp_step}
-.nodeset v(xdut.xcore.xbody.p)              = {0.475 - 0.010*vdd_step - 0.0020*temp_step}
-.nodeset v(xdut.xcore.xbody.p4)             = {2.473 + 1.091*vdd_step + 0.0006*temp_step}
-.nodeset v(xdut.xcore.xbody.s)              = {0.474 - 0.010*vdd_step - 0.0020*temp_step}
+.nodeset v(xdut.xcore.xbody_col)            = {1.340 + 0.110*vdd_step + 0.0006*temp_step}
+.nodeset v(xdut.xcore.xbody_col4)           = {1.321 + 0.113*vdd_step + 0.0007*temp_step}
+.nodeset v(xdut.xcore.xbody_colout)         = {1.319 + 0.113*vdd_step + 0.0007*temp_step}
+.nodeset v(xdut.xcore.xbody_lift)           = {0.496 - 0.011*vdd_step - 0.0019*temp_step}
+.nodeset v(xdut.xcore.xbody_m1)             = {0.973 - 0.022*vdd_step - 0.0039*temp_step}
+.nodeset v(xdut.xcore.xbody_m2)             = {0.978 - 0.024*vdd_step - 0.0040*temp_step}
+.nodeset v(xdut.xcore.xbody_m3)             = {0.980 - 0.025*vdd_step - 0.0040*temp_step}
+.nodeset v(xdut.xcore.xbody_m4)             = {0.978 - 0.024*vdd_step - 0.0040*temp_step}
+.nodeset v(xdut.xcore.xbody_m7)             = {0.977 - 0.024*vdd_step - 0.0039*temp_step}
+.nodeset v(xdut.xcore.xbody_m8)             = {0.974 - 0.023*vdd_step - 0.0039*temp_step}
+.nodeset v(xdut.xcore.xbody_p)              = {0.475 - 0.010*vdd_step - 0.0020*temp_step}
+.nodeset v(xdut.xcore.xbody_p4)             = {2.473 + 1.091*vdd_step + 0.0006*temp_step}
+.nodeset v(xdut.xcore.xbody_s)              = {0.474 - 0.010*vdd_step - 0.0020*temp_step}
 
 * input path and output mirror
 .nodeset v(xdut.i_reg)                      = {1.122 - 0.215*vdd_step - 0.0025*temp_step}

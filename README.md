@@ -48,7 +48,7 @@ The macro pins are listed in the following table.
 
 ## 3 Results
 
-The figures below come from schematic simulations, because nothing is drawn yet. Unless the run column says otherwise, each comes from `signoff run signoff/lerlogfilter.toml` on this netlist (schematic); `sim BENCH` stands for `signoff sim signoff/lerlogfilter.toml BENCH --samples 0`, and the block decks in benches/blocks/ are hand-run. The sign-off ends in SIGNOFF OPEN, and every row that is missed or not measured stands in signoff/pending with its reason.
+The figures below come from schematic simulations made before lf_core was drawn. The layout of lf_core, its sign-off and its first whole-channel figures are in the lf_core layout datasheet. Unless the run column says otherwise, each comes from `signoff run signoff/lerlogfilter.toml` on this netlist (schematic); `sim BENCH` stands for `signoff sim signoff/lerlogfilter.toml BENCH --samples 0`, and the block decks in benches/blocks/ are hand-run. The sign-off ends in SIGNOFF OPEN, and every row that is missed or not measured stands in signoff/pending with its reason.
 
 The main figures are listed in the following table.
 
@@ -107,7 +107,7 @@ Two commands build and check everything on a fresh machine.
 
 | Command | Action |
 |---|---|
-| `make` | synthesises the sequencer, writes its cells, cosim and ready views into build/ and runs the channel bench at the typical corner |
-| `make test` | runs the Tcl measurement tests, the sequencer's RTL test and `signoff run signoff/lerlogfilter.toml` |
+| `make` | synthesises the sequencer, writes its cells, cosim and ready views into build/, draws lf_core into build/lf_core.gds and runs the channel bench at the typical corner |
+| `make test` | runs the Tcl measurement tests, the sequencer's RTL test, `signoff run signoff/lf_core.toml` and `signoff run signoff/lerlogfilter.toml` |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a clean-clone `.ci/run` of this netlist take 38 minutes of wall time and 282 CPU minutes on 8 cores, which misses the aim of 30 minutes for the whole CI, for the reason given in doc/failures/simulation-cost.md. The other tools are ngspice, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a clean-clone `.ci/run` of this netlist take 38 minutes of wall time and 282 CPU minutes on 8 cores, which misses the aim of 30 minutes for the whole CI, for the reason given in doc/failures/simulation-cost.md. The other tools are ngspice, Magic, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
