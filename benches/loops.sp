@@ -1,6 +1,9 @@
 * loops bench: loop gain of every feedback loop by double injection
 * The bodies come from the leaves' own files. signoff brings in a leaf's
 * file only with the leaf itself, which this deck does not instantiate.
+* Where a leaf is simulated from its layout, signoff drops only the leaf's
+* own subcircuit from the included file, so lf_core_body here stays the
+* schematic's, with no wiring capacitance.
 .include circuits/lf_bias.spice
 .include circuits/lf_in.spice
 .include circuits/lf_core.spice
