@@ -1,0 +1,13 @@
+# Self-heating back on in the extracted core
+
+## Symptom
+
+With the extracted lf_core in the whole channel, the noise bench at the typical corner gave 100.6 pA at 27 °C, but at 70 °C ngspice reported "The temperature limiting function received NaN", both gmin stepping methods failed, and the operating point was lost (`signoff sim signoff/lerlogfilter.toml noise --corner typical --samples 0`). The same run on the schematic had given 105.3 pA.
+
+## Cause
+
+The schematic gives every npn13G2 selft=0, because each junction dissipates about a nanowatt and self-heating stalls the model near zero current. Magic's netlist carries only nx=1, so the kit's default selft=1 came back for all 1,360 cells of the extracted core.
+
+## Fix
+
+make layout writes build/lf_core_extracted.spice from Magic's netlist with selft=0 added to every npn13g2 line, and both configurations name it as the extracted netlist of lf_core. signoff still matches it to the schematic in its LVS check.
