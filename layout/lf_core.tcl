@@ -116,7 +116,7 @@ proc drop_m3 {net x y} {
 # array takes whole rows, and the row order is mirrored about the block's
 # centre so that every array of a loop has the same centroid. A dummy cell
 # ends each row and a dummy row closes each block, every dummy with its
-# three terminals shorted.
+# three terminals shorted to vss.
 set cell_dx   6.7
 set cell_dy   7.11
 set row_cells 32
@@ -209,15 +209,21 @@ proc junction_row {name y} {
 }
 
 proc dummy_row {y} {
-    global row_cells
+    global row_cells trunk
     for {set column 0} {$column <= $row_cells + 1} {incr column} {
         dummy_npn [cell_x $column] $y
     }
+    rect m2 [expr {[cell_x 0] - 0.925}] [expr {$y - 0.3}] [expr {[cell_x [expr {$row_cells + 1}]] + 0.925}] [expr {$y + 0.3}]
+    via23 $trunk(vss) $y
 }
 
+# The dummies at the row ends are tied by a Metal3 line over each end
+# column, and the dummy rows by their Metal2 buses, to the vss trunk, so
+# that no dummy node floats.
 proc junction_block {rows y0} {
-    global cell_dy
+    global cell_dy row_cells
     set y [expr {$y0 + 3.33}]
+    set y1 $y
     dummy_row $y
     foreach name $rows {
         set y [expr {$y + $cell_dy}]
@@ -225,6 +231,13 @@ proc junction_block {rows y0} {
     }
     set y [expr {$y + $cell_dy}]
     dummy_row $y
+    foreach column [list 0 [expr {$row_cells + 1}]] {
+        set x [cell_x $column]
+        rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        for {set yd $y1} {$yd < $y + 1.0} {set yd [expr {$yd + $cell_dy}]} {
+            via23 $x $yd
+        }
+    }
     return [expr {$y + 3.78}]
 }
 

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With the extracted lf_core in the whole channel, the noise bench at the typical corner gave 100.6 pA at 27 °C, but at 70 °C ngspice reported "The temperature limiting function received NaN", both gmin stepping methods failed, and the operating point was lost (`signoff sim signoff/lerlogfilter.toml noise --corner typical --samples 0`). The same run on the schematic had given 105.3 pA.
+With the extracted lf_core in the whole channel, the noise bench at the typical corner gave 100.6 pA at 27 °C, but at 70 °C ngspice reported "The temperature limiting function received NaN", both gmin stepping methods failed, and the operating point was lost (`signoff sim signoff/lerlogfilter.toml noise --corner typical --samples 0`). The same run on the schematic had given 105.3 pA. The tones, channel and stress runs warned of a singular matrix at the lifted node.
 
 ## Cause
 
@@ -10,4 +10,6 @@ The schematic gives every npn13G2 selft=0, because each junction dissipates abou
 
 ## Fix
 
-make layout writes build/lf_core_extracted.spice from Magic's netlist with selft=0 added to every npn13g2 line, and both configurations name it as the extracted netlist of lf_core. signoff still matches it to the schematic in its LVS check.
+make layout writes build/lf_core_extracted.spice from Magic's netlist with selft=0 added to every npn13g2 line, and both configurations name it as the extracted netlist of lf_core. signoff still matches it to the schematic in its LVS check. The NaN message and the singular-matrix warnings are gone since.
+
+The noise bench's operating point at 70 °C still fails with the extracted core, with every node voltage NaN after gmin stepping. Tying the 208 dummy junctions of the arrays to vss, first in a hand-edited copy of the deck and then in the layout, did not change that. Its cause is open.
