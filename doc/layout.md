@@ -73,4 +73,13 @@ The junction nodes carry most of their load on the Metal3 trunks, which cross ev
 
 ## 5 Whole channel
 
-signoff/lerlogfilter.toml gives lf_core its layout, so every whole-channel deck simulates the extracted core. The tones bench at the typical corner gives 7.90 kHz with the extracted core, against 7.90 kHz with the schematic and its estimated wire loads (`signoff sim signoff/lerlogfilter.toml tones --corner typical --samples 0`). The channel bench at the typical corner gives 18.68 dB with the extracted core. The other whole-channel benches and corners have not been run on the extracted core.
+signoff/lerlogfilter.toml gives lf_core its layout and its extracted netlist, so every whole-channel deck simulates the extracted core, and the estimated wire loads of the schematic are no longer used. The extracted netlist is Magic's, with selft=0 added to every npn13G2 as in the schematic. Benches that probe inner nodes of the core use the flat names of that netlist, such as xdut.xcore.xbody_lift. The loops bench instantiates lf_core_body to open the Mz loop, and signoff drops only the subcircuit lf_core from the file that the deck includes, so that bench keeps the schematic's body without wiring capacitance.
+
+The benches run at the typical corner with the extracted core are listed in the following table, each by `signoff sim signoff/lerlogfilter.toml BENCH --corner typical --samples 0`. The schematic column gives the figure with the schematic and its estimated wire loads, from the tones run made just before the switch and otherwise from the last whole sign-off of the schematic. The CPU time is the user time of the whole `signoff sim`, which includes about 65 s for matching the extracted netlist to the schematic, with other simulations sharing the machine.
+
+| Bench | Figure | Extracted core | Schematic | CPU time (s) |
+|---|---|---|---|---|
+| tones | f3db | 7.90 kHz | 7.90 kHz | 264 |
+| channel | rejection, 1 kHz over 32 kHz | 18.68 dB | 19.6 dB | 307 |
+
+Earlier runs on the extracted netlist without selft=0 gave the same tones and channel figures. With that netlist, the wake bench gave 176.6 µs of settling (156.7 µs on the schematic) and an input path ratio of 0.806 (1.013 on the schematic), the stress bench a highest VCE of 1.131 V, the loops bench a least phase margin of 58.3°, and the noise bench 100.6 pA at 27 °C and no operating point at 70 °C (see the failure note "Self-heating back on in the extracted core"). Those four benches have not been rerun since selft=0 was added. The thd, dcgain, floquet, supply, pdown and other wake benches, and the slow and fast corners, have not been run on the extracted core.

@@ -12,4 +12,4 @@ The schematic gives every npn13G2 selft=0, because each junction dissipates abou
 
 make layout writes build/lf_core_extracted.spice from Magic's netlist with selft=0 added to every npn13g2 line, and both configurations name it as the extracted netlist of lf_core. signoff still matches it to the schematic in its LVS check. The NaN message and the singular-matrix warnings are gone since.
 
-The noise bench's operating point at 70 °C still fails with the extracted core, with every node voltage NaN after gmin stepping. Tying the 208 dummy junctions of the arrays to vss, first in a hand-edited copy of the deck and then in the layout, did not change that. Its cause is open.
+The noise bench's operating point at 70 °C still fails with the extracted core, with every node voltage NaN after gmin stepping. Tying the 208 dummy junctions of the arrays to vss in a hand-edited copy of the deck did not change that. Its cause is open.
