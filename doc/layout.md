@@ -19,7 +19,7 @@ Every net that joins two regions runs on its own Metal4 track, and each track en
 
 ## 2 Junction arrays
 
-Each array of 64 instances takes two rows of 32 cells, and Q6 takes four. A row shares one collector and one base bus on Metal1 and one emitter bus on Metal2, and taps them onto vertical Metal3 trunks, three in each of the first seven gaps between cells. The row order of each loop is mirrored about its block's centre, so that every array of the loop has the same centroid. A dummy cell ends each row, and a dummy row closes each block at top and bottom. Each dummy has its collector, base and emitter shorted on Metal1.
+Each array of 64 instances takes two rows of 32 cells, and Q6 takes four. A row shares one collector and one base bus on Metal1 and one emitter bus on Metal2, and taps them onto vertical Metal3 trunks, three in each of the first seven gaps between cells. The row order of each loop is mirrored about its block's centre, so that every array of the loop has the same centroid. A dummy cell ends each row, and a dummy row closes each block at top and bottom. Each dummy has its collector, base and emitter shorted on Metal1 and tied to vss, the dummy rows through a Metal2 bus onto the vss trunk and the end columns through a Metal3 line over each column.
 
 The row order of each block, from the bottom, is given in the following table.
 
@@ -46,12 +46,12 @@ C1 is centred on the array, with its fixed part in the middle, and C2 forms the 
 
 ## 4 Results
 
-The layout was checked by `signoff run signoff/lf_core.toml`, which ended in SIGNOFF PASS. The kit's KLayout deck found no error, antennas and density aside, and netgen matched the extracted layout to the schematic uniquely. The figures of that run are listed in the following table. The cutoffs come from the core bench on the extracted layout.
+The layout was checked by `signoff run signoff/lf_core.toml`, which ended in SIGNOFF PASS. Its extracted netlist is Magic's, with selft=0 on every npn13G2, as section 5 explains. The kit's KLayout deck found no error, antennas and density aside, and netgen matched the extracted layout to the schematic uniquely. The figures of that run are listed in the following table. The cutoffs come from the core bench on the extracted layout.
 
 | Figure | Value |
 |---|---|
 | Area | 257,560 µm² (572.8 by 449.7 µm) |
-| Wiring capacitance, all nets | 3,797 fF |
+| Wiring capacitance, all nets | 3,685 fF |
 | Cutoff, core bench, typical | 7.97 kHz |
 | Cutoff, core bench, slow | 7.19 kHz |
 | Cutoff, core bench, fast | 9.08 kHz |
@@ -64,7 +64,7 @@ The extracted wiring capacitance of the main nodes, summed over all its neighbou
 | i0_d | 175 | 20 |
 | i0_f | 178 | 20 |
 | n_c1 | 256 | 30 |
-| n_c2 | 323 | 30 |
+| n_c2 | 324 | 30 |
 | lift | 704 | 235 |
 | c1_top | 149 | 15 |
 | c2_top | 290 | 25 |
