@@ -85,4 +85,4 @@ The benches run at the typical corner with the extracted core are listed in the 
 | wake | input path current at the end of the bias phase over its final value | 0.806 | 1.013 | |
 | stress | highest VCE | 1.131 V | 1.35 V, worst corner | |
 
-With the extracted core the input path reaches only 0.806 of its final current by the end of the bias phase, so the wake_input_path row is now missed at the typical corner as well, and the wake-up takes 20 µs longer. The cause has not been isolated. The loops bench gave a least phase margin of 58.3° on the netlist before selft=0 was added, which does not change its schematic body. The noise bench gives 100.6 pA at 27 °C and finds no operating point at 70 °C (see the failure note "Self-heating back on in the extracted core"). The thd, dcgain, floquet, supply, pdown and other wake benches, and the slow and fast corners, have not been run on the extracted core.
+With the extracted core the input path reaches only 0.806 of its final current by the end of the bias phase, so the wake_input_path row is now missed at the typical corner as well, and the wake-up takes 20 µs longer. The cause has not been isolated. The loops bench gave a least phase margin of 58.3° on the netlist before selft=0 was added, which does not change its schematic body. The noise bench, run before the dummies were tied to vss, gave 100.6 pA at 27 °C and found no operating point at 70 °C (see the failure note "Self-heating back on in the extracted core"). The thd, dcgain, floquet, supply, pdown and other wake benches, and the slow and fast corners, have not been run on the extracted core.
