@@ -64,6 +64,9 @@ XMd1     ia     en_b   vss    vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204
 XMu1     drain  en     vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * cmp starts high, so the follower conducts before vbp is up
 XMbc     cmp    en     vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* bd is held at vdd while boost is low. Left open, it was lifted to 6.5 V
+* through the gate of Mbi when boost fell, and the transient stopped there.
+XMbk     bd     boost  vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * estimated wire loads
 XWi      iin    vss    cparasitic c=30f
