@@ -64,9 +64,12 @@ XMd1     ia     en_b   vss    vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204
 XMu1     drain  en     vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * cmp starts high, so the follower conducts before vbp is up
 XMbc     cmp    en     vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* bd is held at vdd while boost is low. Left open, it was lifted to 6.5 V
-* through the gate of Mbi when boost fell, and the transient stopped there.
-XMbk     bd     boost  vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* bd is held at vdd while boost is low and en high. Left open, it was
+* lifted to 6.5 V through the gate of Mbi when boost fell, and the
+* transient stopped there. Mbke opens the path in power-down, where cmp
+* holds Mbu on into the clamped ireg.
+XMbk     nbk    boost  vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMbke    bd     en_b   nbk    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * estimated wire loads
 XWi      iin    vss    cparasitic c=30f
@@ -75,6 +78,7 @@ XWh      gate   vss    cparasitic c=5f
 XWd      drain  vss    cparasitic c=20f
 XWc      core_in vss   cparasitic c=20f
 XWb      bd     vss    cparasitic c=5f
+XWk      nbk    vss    cparasitic c=2f
 XWm      cmp    vss    cparasitic c=10f
 XWr      bg     vss    cparasitic c=5f
 .ends lf_in_reg
