@@ -22,4 +22,4 @@ At the typical corner I0 is 45.45, 49.98 and 57.15 nA at 0, 27 and 70 °C, again
 
 ## 3 Open points
 
-Settling within 16 µs at the slow corner is not met (27.4 µs with boost), so the boost phase of the sequencer is too short there. With vdd ramping and en already high at the slow corner, I0 reaches 0.955 of its final value 50 µs after the start of the ramp. Mismatch, noise and the collector-emitter voltages during transients were not run on this block.
+Settling within 16 µs at the slow corner is not met (27.4 µs with boost), so the boost phase of the sequencer is too short there. With vdd ramping and en already high at the slow corner, I0 reaches 0.955 of its final value 50 µs after the start of the ramp. Mismatch, noise and the collector-emitter voltages during transients were not run on this block. From the kit's draws, I0 varies by about 1.4% for one sigma between samples, as the lf_core datasheet estimates in its section on mismatch.

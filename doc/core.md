@@ -61,3 +61,66 @@ I0 is proportional to absolute temperature, and the ΔVBE cell that sets it uses
 ## 6 Parasitics
 
 The junction capacitance of a 64-instance array (about 0.15 pF, estimated from the kit's model card) sits at each diode node. At the troughs of an 80% tone it carries a current that is no longer a product of collector currents, which adds distortion that grows with frequency. The Kuijstermans paper, Section 3.2, equations (7) and (8), gives the first-order effect of such a parasitic: a lower pole and an added zero.
+
+## 7 Mismatch
+
+### 7.1 How the kit draws a sample
+
+A mismatch sample uses the kit's mismatch sections of each corner library together with a seed (`.option seed`). These sections hold every global process parameter at the corner's value, so a sample moves no process parameter, sheet resistance or MIM capacitance as a whole, and only the local draws of each instance differ. The local draws are listed in the following table.
+
+| Device | Local draw per instance | Size in this design |
+|---|---|---|
+| npn13G2 | area factor with a sigma of 10%, whatever Nx, applied to every current of the model | 2.5 mV of VBE for one instance, 0.32 mV for an array of 64 |
+| sg13_hv_nmos | threshold 7 mV·µm/√(W·L), mobility 0.5%·µm/√(W·L), W and L 3 nm each | 1.6 mV on a 1/20 µm device |
+| sg13_hv_pmos | threshold 4.5 mV·µm/√(W·L), mobility 0.4%·µm/√(W·L), W and L 3 nm each | 0.42 mV on a 1.5/75 µm lf_src unit |
+| rppd | sheet resistance 1.5%·µm/√(W·L), W and L by about 0.01 µm, less on large devices | about 0.1% on the 265 kΩ resistor |
+| cap_cmim | area 1%/√(W·L in µm²) | 0.03% on a 36.35 µm unit |
+
+The rppd draw has a mean of one sigma, not zero, because the kit's number of sigmas is gauss(1, 1). That bias is 0.1% and moves nothing here. Repeating an instance averages its draw, while m= shares one draw and a larger Nx draws the same 10%, as the kit notes say.
+
+### 7.2 Sources of the spread
+
+The sources were separated in the core block bench (benches/blocks/core_ac.sp), which runs lf_in, lf_core and lf_out on bench bias currents and takes the DC gain and the −3 dB frequency from an .ac analysis at the enabled operating point. For each group, every other device had its draw switched off (mm_ok = 0) in scratch copies of the three netlists, and the group ran with seeds 1 to 10 at the typical corner (schematic). A group draws different values from the full sample, so its sigma is compared with the others and not sample by sample. The bench's nominal figures are 0.05 dB and 8.72 kHz before the change and 0.05 dB and 8.63 kHz after it. The following table gives the sigma of each group over the ten samples.
+
+| Group | Devices | DC gain before (dB) | Cutoff before (%) | DC gain after (dB) | Cutoff after (%) |
+|---|---|---|---|---|---|
+| 2·I0 sink | Mnref, Mnc1a, Mnc1b | 0.379 | 8.41 | 0.131 | 2.80 |
+| loop 2 arrays | Qx, Qy, Qz (64), Q6 (128) | 0.243 | 2.61 | unchanged | unchanged |
+| loop 1 arrays | Q1 to Q8 and Qlift (64 each) | 0.219 | 0.14 | unchanged | unchanged |
+| I4 mirror | Mp4d, Mp4o | 0.147 | 1.74 | 0.093 | 1.07 |
+| output mirrors | lf_out | 0.145 | 0.00 | unchanged | unchanged |
+| input path | lf_in | 0.050 | 0.12 | unchanged | unchanged |
+| cascodes and Mz | Mcc, Mc4, Mco, Mz | 0.001 | 0.01 | unchanged | unchanged |
+| capacitors | C1, C2, Cz | 0.000 | 0.01 | unchanged | unchanged |
+| all, seeds 1 to 20 | | 0.592 | 9.60 | 0.509 | 5.53 |
+
+The sum of the group variances after the change is 0.40 dB and 4.0%, below the sigma of all groups together, which holds two samples at +1.22 dB with 7.96 kHz and −1.13 dB with 9.69 kHz. Twenty samples give a sigma only to about ±16%, and the sensitivities are not linear over a few percent of I2, so the groups do not add exactly.
+
+The cutoff is most sensitive where a current is formed as a difference. I4 is the 2·I0 sink less the I0 of Q7, and I2 is 2·I0²/I4 less I0, so an error of the sink is multiplied by about four in the cutoff and by two in the DC gain, with opposite signs. The loop 2 arrays and the I4 mirror enter I2 with a factor of two. Loop 1 and the output mirrors scale the output current only and leave the cutoff alone.
+
+In the whole channel I0 adds its own spread to the cutoff. It was not simulated under mismatch. From the kit's draws it is about 1.4% for one sigma, 1.3% from the area ratio of the 16 and 128 instances of the ΔVBE pair and 0.55% from the share that the driver takes from P1 (Qs, Qg, Qh and the Ph mirror). The lf_src units add about 0.2% each to their copies.
+
+### 7.3 Changes
+
+The sink devices went from 1/20 to 1/100 µm and the I4 mirror from 2/20 to 1/40 µm. The I4 mirror kept its gate area, since a larger gate lowers its pole and adds second harmonic, as the note on slow mirrors records. With both changes the core block bench (benches/blocks/core.sp, typical, schematic) gives a THD at 1 kHz and 80% of 0.703% against 0.640% before. A 2/40 µm I4 mirror gave 0.715%, and 1/60 µm output NMOS devices, which took the output mirrors' share from 0.145 to 0.090 dB, raised it to 0.827%, so they were not kept. Doubling the loop 2 arrays (Qx, Qy and Qz of 128, Q6 of 256) moved the nominal cutoff of the block bench down by 4.5%, because the collector-substrate capacitance of Q6 adds to C2, so it was not kept either.
+
+Both changes lower gm/ID. The sink's falls from 10.2 to about 5.5 /V (hand estimate from the diode voltages at 50 and 51 nA), which should lower its share of the input-referred noise, the largest after the divider in the input-referred noise datasheet. The noise bench was not rerun.
+
+### 7.4 Whole channel
+
+The whole channel ran the tones and dcgain benches at the typical corner with the first three mismatch samples (`signoff sim signoff/lerlogfilter.toml tones dcgain --corner typical --samples 3`, schematic, run build/mm_x). The following table compares them with the last sign-off run before the change. A device added in lf_in shifts the draws of every later device, so a sample number names another draw after the change.
+
+| Figure | Before | After |
+|---|---|---|
+| f3db, nominal (kHz) | 7.90 | 7.83 |
+| f3db, samples 1, 2, 3 (kHz) | stopped, 7.06, 10.00 | 7.54, 8.04, stopped |
+| dcgain, nominal (dB) | 0.11 | 0.13 |
+| dcgain, samples 1, 2, 3 (dB) | stopped, 0.92, −0.86 | 0.85, stopped, stopped |
+
+The stopped runs are described in the note on the floating boost drain. Three samples say little about a sigma. The block bench's 20 samples in section 7.2 give the spread of lf_in, lf_core and lf_out together, a cutoff sigma of 5.5% against 9.6% and a range of 7.96 to 9.69 kHz against 7.02 to 10.12 kHz.
+
+The slow and fast corners were not run under mismatch in the whole channel. The block bench's nominal cutoff moves by −1.1%, −1.0% and −1.2% at the typical, slow and fast corners with the change (8.63, 8.50 and 8.41 kHz).
+
+### 7.5 Open points
+
+The cutoff sigma of 5.5% in the core block bench, about 5.7% with the estimate for I0, is still well above the 1.5% that the spread of the nominal corners leaves for mismatch. The sink (2.8% measured, 2.0% expected from its area) and loop 2's arrays (2.6%) are now the largest sources, followed by I0 (1.4%, estimate) and the I4 mirror (1.1%). Halving the loop 2 share needs four times its 320 instances, and Q6's share of them loads C2, so a realisation of loop 2 that does not form I2 as a difference is the better lever. A ΔVBE pair of 64 against 512 instances would halve the pair's share of I0. The DC gain sigma of 0.5 dB is shared by loop 2, loop 1, the output mirrors and the sink, and stays above the 0.3 dB aimed at. Output NMOS devices of 1/60 µm would take 0.05 dB off the output mirrors' share at the cost in THD given in section 7.3.
