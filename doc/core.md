@@ -92,9 +92,9 @@ The sources were separated in the core block bench (benches/blocks/core_ac.sp), 
 | input path | lf_in | 0.050 | 0.12 | unchanged | unchanged |
 | cascodes and Mz | Mcc, Mc4, Mco, Mz | 0.001 | 0.01 | unchanged | unchanged |
 | capacitors | C1, C2, Cz | 0.000 | 0.01 | unchanged | unchanged |
-| all, seeds 1 to 20 | | 0.592 | 9.60 | 0.509 | 5.53 |
+| all, seeds 1 to 20 | | 0.592 | 9.60 | 0.398 | 4.97 |
 
-The sum of the group variances after the change is 0.40 dB and 4.0%, below the sigma of all groups together, which holds two samples at +1.22 dB with 7.96 kHz and −1.13 dB with 9.69 kHz. Twenty samples give a sigma only to about ±16%, and the sensitivities are not linear over a few percent of I2, so the groups do not add exactly.
+The sum of the group variances after the change is 0.40 dB and 4.0%. Twenty samples give a sigma only to about ±16%: the same bench with one device fewer in lf_in, which shifts every later draw, gave 0.51 dB and 5.5%, with one sample at +1.22 dB and 7.96 kHz and one at −1.13 dB and 9.69 kHz. The cutoff after the change ranges from 7.82 to 9.56 kHz over the 20 samples, against 7.02 to 10.12 kHz before.
 
 The cutoff is most sensitive where a current is formed as a difference. I4 is the 2·I0 sink less the I0 of Q7, and I2 is 2·I0²/I4 less I0, so an error of the sink is multiplied by about four in the cutoff and by two in the DC gain, with opposite signs. The loop 2 arrays and the I4 mirror enter I2 with a factor of two. Loop 1 and the output mirrors scale the output current only and leave the cutoff alone.
 
@@ -108,19 +108,17 @@ Both changes lower gm/ID. The sink's falls from 10.2 to about 5.5 /V (hand estim
 
 ### 7.4 Whole channel
 
-The whole channel ran the tones and dcgain benches at the typical corner with the first three mismatch samples (`signoff sim signoff/lerlogfilter.toml tones dcgain --corner typical --samples 3`, schematic, run build/mm_x). The following table compares them with the last sign-off run before the change. A device added in lf_in shifts the draws of every later device, so a sample number names another draw after the change.
+The whole channel ran the tones and dcgain benches at the typical corner with the first three mismatch samples (`signoff sim signoff/lerlogfilter.toml tones dcgain --corner typical --samples 3`, schematic, run build/mm_y). The following table compares them with the last sign-off run before the change. A device added in lf_in shifts the draws of every later device, so a sample number names another draw after the change.
 
 | Figure | Before | After |
 |---|---|---|
 | f3db, nominal (kHz) | 7.90 | 7.83 |
-| f3db, samples 1, 2, 3 (kHz) | stopped, 7.06, 10.00 | 7.54, 8.04, stopped |
-| dcgain, nominal (dB) | 0.11 | 0.13 |
-| dcgain, samples 1, 2, 3 (dB) | stopped, 0.92, −0.86 | 0.85, stopped, stopped |
+| f3db, samples 1, 2, 3 (kHz) | stopped, 7.06, 10.00 | stopped, 7.40, 8.71 |
+| dcgain, nominal (dB) | 0.11 | 0.12 |
+| dcgain, samples 1, 2, 3 (dB) | stopped, 0.92, −0.86 | stopped, 0.55, −1.07 |
 
-The stopped runs are described in the note on the floating boost drain. Three samples say little about a sigma. The block bench's 20 samples in section 7.2 give the spread of lf_in, lf_core and lf_out together, a cutoff sigma of 5.5% against 9.6% and a range of 7.96 to 9.69 kHz against 7.02 to 10.12 kHz.
-
-The slow and fast corners were not run under mismatch in the whole channel. The block bench's nominal cutoff moves by −1.1%, −1.0% and −1.2% at the typical, slow and fast corners with the change (8.63, 8.50 and 8.41 kHz).
+Sample 3 misses the dcgain row by 0.07 dB. The stopped runs are described in the note on the floating boost drain. Three samples say little about a sigma, and the block bench's 20 samples in section 7.2 are the better measure of lf_in, lf_core and lf_out. The slow and fast corners were not run under mismatch in the whole channel. The block bench's nominal cutoff moves by −1.1%, −1.0% and −1.2% at the typical, slow and fast corners with the change (8.63, 8.50 and 8.41 kHz).
 
 ### 7.5 Open points
 
-The cutoff sigma of 5.5% in the core block bench, about 5.7% with the estimate for I0, is still well above the 1.5% that the spread of the nominal corners leaves for mismatch. The sink (2.8% measured, 2.0% expected from its area) and loop 2's arrays (2.6%) are now the largest sources, followed by I0 (1.4%, estimate) and the I4 mirror (1.1%). Halving the loop 2 share needs four times its 320 instances, and Q6's share of them loads C2, so a realisation of loop 2 that does not form I2 as a difference is the better lever. A ΔVBE pair of 64 against 512 instances would halve the pair's share of I0. The DC gain sigma of 0.5 dB is shared by loop 2, loop 1, the output mirrors and the sink, and stays above the 0.3 dB aimed at. Output NMOS devices of 1/60 µm would take 0.05 dB off the output mirrors' share at the cost in THD given in section 7.3.
+The cutoff sigma of 5.0% in the core block bench, about 5.2% with the estimate for I0, is still well above the 1.5% that the spread of the nominal corners leaves for mismatch. The sink (2.8% measured, 2.0% expected from its area) and loop 2's arrays (2.6%) are now the largest sources, followed by I0 (1.4%, estimate) and the I4 mirror (1.1%). Halving the loop 2 share needs four times its 320 instances, and Q6's share of them loads C2, so a realisation of loop 2 that does not form I2 as a difference is the better lever. A ΔVBE pair of 64 against 512 instances would halve the pair's share of I0. The DC gain sigma of 0.4 to 0.5 dB is shared by loop 2, loop 1, the output mirrors and the sink, and stays above the 0.3 dB aimed at. Output NMOS devices of 1/60 µm would take 0.05 dB off the output mirrors' share at the cost in THD given in section 7.3.

@@ -14,4 +14,6 @@ Two minimum PMOS switches in series, Mbk with its gate on boost and Mbke with it
 
 ## Remaining stops
 
-With Mbk in the netlist, the whole channel at the typical corner still stopped in three of six mismatch runs (`signoff sim signoff/lerlogfilter.toml tones dcgain --corner typical --samples 3`, schematic, run build/mm_x): tones sample 3 at 37.28 µs and dcgain samples 2 and 3 at 37.05 and 37.28 µs. A device added in lf_in changes the draws of every later device, so these are other draws than the two above. All three stop at the clock edge where boost falls and pre rises (37.04 µs), or where Sout of lf_pre closes about 0.24 µs later. A hand rerun of tones sample 3 with every node saved shows no node outside the rails other than bd, at 3.97 V for the length of the edge, and d1 in the lf_pre control, which dips to −0.32 V as pre_b falls. The same sample ran through to 40 µs with the largest time step cut from 2 to 0.5 µs, and with Mbk's gate tied to vdd, which keeps every draw, it stopped at 2.80 µs instead, naming Q8t of the core at the pd release. dcgain sample 2 with the same change ran through to 250 µs. The remaining stops therefore depend on the step sequence and on small changes of the netlist, as the note on power-down floating nodes describes for the earlier stops, and no circuit cause has been found for them.
+The whole channel at the typical corner still stops in some mismatch runs (`signoff sim signoff/lerlogfilter.toml tones dcgain --corner typical --samples 3`, schematic). With Mbk alone (run build/mm_x), tones sample 3 stopped at 37.28 µs and dcgain samples 2 and 3 at 37.05 and 37.28 µs. With Mbk and Mbke (run build/mm_y), tones and dcgain sample 1 stop at 37.28 µs and the other four runs go through. Each device added in lf_in changes the draws of every later device, so these are other draws than the two above.
+
+Every stop falls on the clock edge where boost falls and pre rises (37.04 µs), or 0.24 µs later, where the delayed copy of pre_b in the lf_pre control crosses its inverter just before Sout closes. A hand rerun of the first run's tones sample 3 with every node saved shows no node outside the rails other than bd, at 3.97 V for the length of the edge, and d1 in the lf_pre control, which dips to −0.32 V as pre_b falls. The followers track their core nodes, and the supply current is 16 to 19 µA with both tails on. The same sample ran through to 40 µs with the largest time step cut from 2 to 0.5 µs. With Mbk's gate tied to vdd, which keeps every draw, it stopped at 2.80 µs instead, naming Q8t of the core at the pd release, while dcgain sample 2 ran through to 250 µs. The remaining stops therefore depend on the step sequence and on small changes of the netlist, as the note on power-down floating nodes describes for the earlier stops, and no circuit cause has been found for them yet. Moving the start of the precharge one clock cycle after the fall of boost would separate the two events.
