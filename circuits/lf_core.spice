@@ -122,12 +122,13 @@ XMs2     n_c2   iso_b  c2_top vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204
 
 * 2 I0 sink at c1
 * I4 is the difference of this sink and I0, and I2 that of 2 I0^2/I4 and
-* I0, so a ratio error here moves the cutoff four times over. 1u/100u
-* cuts the current mismatch about fourfold against 1u/20u, and its VGS of
-* about 0.9 V still leaves the sink saturated with n_c1 at 0.41 V (fast).
-XMnref   i0_n   i0_n   vss    vss sg13_hv_nmos w=1u l=100u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnc1a   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=100u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnc1b   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=100u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* I0, so a ratio error here moves the cutoff four times over. 1u/50u
+* halves the current mismatch against 1u/20u. 1u/100u halved it again, but
+* its gate charge held n_c1 at 0.59 of its value through the bias phase
+* and the wake-up did not settle.
+XMnref   i0_n   i0_n   vss    vss sg13_hv_nmos w=1u l=50u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnc1a   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=50u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnc1b   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=50u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * collector cascodes, wide and short so they sit deep in weak inversion
 * and leave the collectors about 0.7 V under vbnc (2.0 V); every VCE stays
