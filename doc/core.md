@@ -80,11 +80,11 @@ The rppd draw has a mean of one sigma, not zero, because the kit's number of sig
 
 ### 7.2 Sources of the spread
 
-The sources were separated in the core block bench (benches/blocks/core_ac.sp), which runs lf_in, lf_core and lf_out on bench bias currents and takes the DC gain and the −3 dB frequency from an .ac analysis at the enabled operating point. For each group, every other device had its draw switched off (mm_ok = 0) in scratch copies of the three netlists, and the group ran with seeds 1 to 10 at the typical corner (schematic). A group draws different values from the full sample, so its sigma is compared with the others and not sample by sample. The bench's nominal figures are 0.05 dB and 8.72 kHz before the change and 0.05 dB and 8.63 kHz after it. The following table gives the sigma of each group over the ten samples.
+The sources were separated in the core block bench (benches/blocks/core_ac.sp), which runs lf_in, lf_core and lf_out on bench bias currents and takes the DC gain and the −3 dB frequency from an .ac analysis at the enabled operating point. For each group, every other device had its draw switched off (mm_ok = 0) in scratch copies of the three netlists, and the group ran with seeds 1 to 10 at the typical corner (schematic). A group draws different values from the full sample, so its sigma is compared with the others and not sample by sample. The bench's nominal figures are 0.05 dB and 8.72 kHz before the change. The following table gives the sigma of each group over the ten samples.
 
 | Group | Devices | DC gain before (dB) | Cutoff before (%) | DC gain after (dB) | Cutoff after (%) |
 |---|---|---|---|---|---|
-| 2·I0 sink | Mnref, Mnc1a, Mnc1b | 0.379 | 8.41 | 0.131 | 2.80 |
+| 2·I0 sink | Mnref, Mnc1a, Mnc1b | 0.379 | 8.41 | 0.192 | 4.12 |
 | loop 2 arrays | Qx, Qy, Qz (64), Q6 (128) | 0.243 | 2.61 | unchanged | unchanged |
 | loop 1 arrays | Q1 to Q8 and Qlift (64 each) | 0.219 | 0.14 | unchanged | unchanged |
 | I4 mirror | Mp4d, Mp4o | 0.147 | 1.74 | 0.093 | 1.07 |
@@ -92,9 +92,9 @@ The sources were separated in the core block bench (benches/blocks/core_ac.sp), 
 | input path | lf_in | 0.050 | 0.12 | unchanged | unchanged |
 | cascodes and Mz | Mcc, Mc4, Mco, Mz | 0.001 | 0.01 | unchanged | unchanged |
 | capacitors | C1, C2, Cz | 0.000 | 0.01 | unchanged | unchanged |
-| all, seeds 1 to 20 | | 0.592 | 9.60 | 0.398 | 4.97 |
+| all, seeds 1 to 20 | | 0.592 | 9.60 | 0.443 | 6.16 |
 
-The sum of the group variances after the change is 0.40 dB and 4.0%. Twenty samples give a sigma only to about ±16%: the same bench with one device fewer in lf_in, which shifts every later draw, gave 0.51 dB and 5.5%, with one sample at +1.22 dB and 7.96 kHz and one at −1.13 dB and 9.69 kHz. The cutoff after the change ranges from 7.82 to 9.56 kHz over the 20 samples, against 7.02 to 10.12 kHz before.
+The sum of the group variances after the change is 0.43 dB and 5.0%. Twenty samples give a sigma only to about ±16%. The cutoff after the change ranges from 7.57 to 9.73 kHz over the 20 samples, against 7.02 to 10.12 kHz before. A sink of 1/100 µm gave 0.13 dB and 2.80% for the sink alone and 0.40 dB and 4.97% for all groups, but it could not be kept, as section 7.3 explains.
 
 The cutoff is most sensitive where a current is formed as a difference. I4 is the 2·I0 sink less the I0 of Q7, and I2 is 2·I0²/I4 less I0, so an error of the sink is multiplied by about four in the cutoff and by two in the DC gain, with opposite signs. The loop 2 arrays and the I4 mirror enter I2 with a factor of two. Loop 1 and the output mirrors scale the output current only and leave the cutoff alone.
 
@@ -102,13 +102,13 @@ In the whole channel I0 adds its own spread to the cutoff. It was not simulated 
 
 ### 7.3 Changes
 
-The sink devices went from 1/20 to 1/100 µm and the I4 mirror from 2/20 to 1/40 µm. The I4 mirror kept its gate area, since a larger gate lowers its pole and adds second harmonic, as the note on slow mirrors records. With both changes the core block bench (benches/blocks/core.sp, typical, schematic) gives a THD at 1 kHz and 80% of 0.703% against 0.640% before. A 2/40 µm I4 mirror gave 0.715%, and 1/60 µm output NMOS devices, which took the output mirrors' share from 0.145 to 0.090 dB, raised it to 0.827%, so they were not kept. Doubling the loop 2 arrays (Qx, Qy and Qz of 128, Q6 of 256) moved the nominal cutoff of the block bench down by 4.5%, because the collector-substrate capacitance of Q6 adds to C2, so it was not kept either.
+The sink devices went from 1/20 to 1/50 µm and the I4 mirror from 2/20 to 1/40 µm. A sink of 1/100 µm put five times the original gate capacitance on i0_n, which I0 charges, so n_c1 reached only 0.59 of its final voltage by the end of the bias phase and the whole-channel wake bench did not settle within its 250 µs (typical, schematic, run build/mm_wake). With 1/50 µm the wake bench settles in 123.3 µs, and with the original sink and the other changes in 121.3 µs, against 156.7 µs in the last sign-off run (typical, schematic, `signoff sim signoff/lerlogfilter.toml wake` on copies of this netlist). The input clamp of the note on the floating boost drain is part of both runs. The I4 mirror kept its gate area, since a larger gate lowers its pole and adds second harmonic, as the note on slow mirrors records. With the 1/100 µm sink and the I4 mirror, the core block bench (benches/blocks/core.sp, typical, schematic) gives a THD at 1 kHz and 80% of 0.703% against 0.640% before. A 2/40 µm I4 mirror gave 0.715%, and 1/60 µm output NMOS devices, which took the output mirrors' share from 0.145 to 0.090 dB, raised it to 0.827%, so they were not kept. Doubling the loop 2 arrays (Qx, Qy and Qz of 128, Q6 of 256) moved the nominal cutoff of the block bench down by 4.5%, because the collector-substrate capacitance of Q6 adds to C2, so it was not kept either.
 
-Both changes lower gm/ID. The sink's falls from 10.2 to about 5.5 /V (hand estimate from the diode voltages at 50 and 51 nA), which should lower its share of the input-referred noise, the largest after the divider in the input-referred noise datasheet. The noise bench was not rerun.
+Both changes lower gm/ID. The sink's falls from 10.2 to about 7 /V (hand estimate from the diode voltages at 50 and 51 nA of 1/20 and 1/100 µm devices), which should lower its share of the input-referred noise, the largest after the divider in the input-referred noise datasheet. The noise bench was not rerun.
 
 ### 7.4 Whole channel
 
-The whole channel ran the tones and dcgain benches at the typical corner with the first three mismatch samples (`signoff sim signoff/lerlogfilter.toml tones dcgain --corner typical --samples 3`, schematic, run build/mm_y). The following table compares them with the last sign-off run before the change. A device added in lf_in shifts the draws of every later device, so a sample number names another draw after the change.
+The figures of this section were taken with the 1/100 µm sink, before the wake bench showed that it could not be kept. The whole channel ran the tones and dcgain benches at the typical corner with the first three mismatch samples (`signoff sim signoff/lerlogfilter.toml tones dcgain --corner typical --samples 3`, schematic, run build/mm_y). The following table compares them with the last sign-off run before the change. A device added in lf_in shifts the draws of every later device, so a sample number names another draw after the change.
 
 | Figure | Before | After |
 |---|---|---|
@@ -117,8 +117,8 @@ The whole channel ran the tones and dcgain benches at the typical corner with th
 | dcgain, nominal (dB) | 0.11 | 0.12 |
 | dcgain, samples 1, 2, 3 (dB) | stopped, 0.92, −0.86 | stopped, 0.55, −1.07 |
 
-Sample 3 misses the dcgain row by 0.07 dB. The stopped runs are described in the note on the floating boost drain. Three samples say little about a sigma, and the block bench's 20 samples in section 7.2 are the better measure of lf_in, lf_core and lf_out. The slow and fast corners were not run under mismatch in the whole channel. The block bench's nominal cutoff moves by −1.1%, −1.0% and −1.2% at the typical, slow and fast corners with the change (8.63, 8.50 and 8.41 kHz).
+Sample 3 misses the dcgain row by 0.07 dB. The stopped runs are described in the note on the floating boost drain. Three samples say little about a sigma, and the block bench's 20 samples in section 7.2 are the better measure of lf_in, lf_core and lf_out. The slow and fast corners were not run under mismatch in the whole channel. With the 1/100 µm sink the block bench's nominal cutoff moved by −1.1%, −1.0% and −1.2% at the typical, slow and fast corners (8.63, 8.50 and 8.41 kHz). With the 1/50 µm sink the whole channel gives 7.84 kHz and 0.11 dB at the typical corner (tones and dcgain, nominal, schematic, run build/mm_n). The slow and fast corners and the mismatch samples were not rerun with it.
 
 ### 7.5 Open points
 
-The cutoff sigma of 5.0% in the core block bench, about 5.2% with the estimate for I0, is still well above the 1.5% that the spread of the nominal corners leaves for mismatch. The sink (2.8% measured, 2.0% expected from its area) and loop 2's arrays (2.6%) are now the largest sources, followed by I0 (1.4%, estimate) and the I4 mirror (1.1%). Halving the loop 2 share needs four times its 320 instances, and Q6's share of them loads C2, so a realisation of loop 2 that does not form I2 as a difference is the better lever. A ΔVBE pair of 64 against 512 instances would halve the pair's share of I0. The DC gain sigma of 0.4 to 0.5 dB is shared by loop 2, loop 1, the output mirrors and the sink, and stays above the 0.3 dB aimed at. Output NMOS devices of 1/60 µm would take 0.05 dB off the output mirrors' share at the cost in THD given in section 7.3.
+The cutoff sigma of 6.2% in the core block bench, about 6.3% with the estimate for I0, is still well above the 1.5% that the spread of the nominal corners leaves for mismatch. The sink (4.1%) and loop 2's arrays (2.6%) are now the largest sources, followed by I0 (1.4%, estimate) and the I4 mirror (1.1%). Halving the loop 2 share needs four times its 320 instances, and Q6's share of them loads C2, so a realisation of loop 2 that does not form I2 as a difference is the better lever. A ΔVBE pair of 64 against 512 instances would halve the pair's share of I0. The DC gain sigma of 0.4 to 0.5 dB is shared by loop 2, loop 1, the output mirrors and the sink, and stays above the 0.3 dB aimed at. Output NMOS devices of 1/60 µm would take 0.05 dB off the output mirrors' share at the cost in THD given in section 7.3.

@@ -10,4 +10,4 @@ The sink of 2·I0 at c1 was an NMOS mirror of 1/20 µm devices, with a current m
 
 ## Fix
 
-The sink devices are 1/100 µm. Their VGS rises to about 0.94 V and their current mismatch falls about fourfold, while n_c1, at 0.41 V at the fast corner, still holds the output devices in saturation. In the same bench the sink now gives 2.8% and 0.13 dB. The remaining spread and its sources are in the lf_core datasheet, section 7.
+The sink devices are 1/50 µm, which halves their current mismatch. In the same bench the sink now gives 4.1% and 0.19 dB. A 1/100 µm sink gave 2.8% and 0.13 dB, but its gate capacitance on i0_n, charged by I0, kept n_c1 at 0.59 of its final voltage through the bias phase, and the wake bench did not settle within 250 µs. The remaining spread and its sources are in the lf_core datasheet, section 7.
