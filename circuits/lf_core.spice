@@ -86,12 +86,9 @@ XQ6      n_c2   s      vss    vss lf_core_j128
 XMz      s      cz_gate vss   vss sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCz      cz     vss    cap_cmim w=16u l=16u
 
-* I4 mirror
-* Narrow and long, so that its threshold mismatch weighs half as much as
-* at 2u/20u with the same gate area. Its ratio error enters I2 twice. A
-* larger gate lowers the pole at p4 and adds second harmonic.
-XMp4d    p4     p4     vdd    vdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMp4o    cz     p4     vdd    vdd sg13_hv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* I4 mirror, strong inversion for matching, small enough to stay fast
+XMp4d    p4     p4     vdd    vdd sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp4o    cz     p4     vdd    vdd sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * capacitors, lower plates on the lifted node
 XC1fix   n_c1   lift   cap_cmim w=18.3u l=18.3u
@@ -120,15 +117,10 @@ XC2o     c2_top lift   lf_core_cu
 XMs1     n_c1   iso_b  c1_top vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMs2     n_c2   iso_b  c2_top vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* 2 I0 sink at c1
-* I4 is the difference of this sink and I0, and I2 that of 2 I0^2/I4 and
-* I0, so a ratio error here moves the cutoff four times over. 1u/50u
-* halves the current mismatch against 1u/20u. 1u/100u halved it again, but
-* its gate charge held n_c1 at 0.59 of its value through the bias phase
-* and the wake-up did not settle.
-XMnref   i0_n   i0_n   vss    vss sg13_hv_nmos w=1u l=50u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnc1a   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=50u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnc1b   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=50u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 I0 sink at c1, long devices for matching
+XMnref   i0_n   i0_n   vss    vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnc1a   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnc1b   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * collector cascodes, wide and short so they sit deep in weak inversion
 * and leave the collectors about 0.7 V under vbnc (2.0 V); every VCE stays

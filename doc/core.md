@@ -82,7 +82,7 @@ The rppd draw has a mean of one sigma, not zero, because the kit's number of sig
 
 The sources were separated in the core block bench (benches/blocks/core_ac.sp), which runs lf_in, lf_core and lf_out on bench bias currents and takes the DC gain and the −3 dB frequency from an .ac analysis at the enabled operating point. For each group, every other device had its draw switched off (mm_ok = 0) in scratch copies of the three netlists, and the group ran with seeds 1 to 10 at the typical corner (schematic). A group draws different values from the full sample, so its sigma is compared with the others and not sample by sample. The bench's nominal figures are 0.05 dB and 8.72 kHz before the change. The following table gives the sigma of each group over the ten samples.
 
-| Group | Devices | DC gain before (dB) | Cutoff before (%) | DC gain after (dB) | Cutoff after (%) |
+| Group | Devices | DC gain as built (dB) | Cutoff as built (%) | DC gain as tried (dB) | Cutoff as tried (%) |
 |---|---|---|---|---|---|
 | 2·I0 sink | Mnref, Mnc1a, Mnc1b | 0.379 | 8.41 | 0.192 | 4.12 |
 | loop 2 arrays | Qx, Qy, Qz (64), Q6 (128) | 0.243 | 2.61 | unchanged | unchanged |
@@ -100,9 +100,9 @@ The cutoff is most sensitive where a current is formed as a difference. I4 is th
 
 In the whole channel I0 adds its own spread to the cutoff. It was not simulated under mismatch. From the kit's draws it is about 1.4% for one sigma, 1.3% from the area ratio of the 16 and 128 instances of the ΔVBE pair and 0.55% from the share that the driver takes from P1 (Qs, Qg, Qh and the Ph mirror). The lf_src units add about 0.2% each to their copies.
 
-### 7.3 Changes
+### 7.3 Changes tried
 
-The sink devices went from 1/20 to 1/50 µm and the I4 mirror from 2/20 to 1/40 µm. A sink of 1/100 µm put five times the original gate capacitance on i0_n, which I0 charges, so n_c1 reached only 0.59 of its final voltage by the end of the bias phase and the whole-channel wake bench did not settle within its 250 µs (typical, schematic, run build/mm_wake). With 1/50 µm the wake bench settles in 123.3 µs, and with the original sink and the other changes in 121.3 µs, against 156.7 µs in the last sign-off run (typical, schematic, `signoff sim signoff/lerlogfilter.toml wake` on copies of this netlist). The input clamp of the note on the floating boost drain is part of both runs. The I4 mirror kept its gate area, since a larger gate lowers its pole and adds second harmonic, as the note on slow mirrors records. With the 1/100 µm sink and the I4 mirror, the core block bench (benches/blocks/core.sp, typical, schematic) gives a THD at 1 kHz and 80% of 0.703% against 0.640% before. A 2/40 µm I4 mirror gave 0.715%, and 1/60 µm output NMOS devices, which took the output mirrors' share from 0.145 to 0.090 dB, raised it to 0.827%, so they were not kept. Doubling the loop 2 arrays (Qx, Qy and Qz of 128, Q6 of 256) moved the nominal cutoff of the block bench down by 4.5%, because the collector-substrate capacitance of Q6 adds to C2, so it was not kept either.
+The sink devices were tried at 1/50 µm instead of 1/20 µm and the I4 mirror at 1/40 µm instead of 2/20 µm. They are not in lf_core as built, which keeps 1/20 and 2/20 µm. Together with the replica vbnc of lf_bias and on the extracted core, they gave a wake-up of 179.1 µs and a THD of −41.2 dBc at the typical corner (`signoff sim signoff/lerlogfilter.toml wake thd --corner typical`), and the longer devices broke the drawn core's DRC. Which of these changes slowed the wake-up was not separated. The figures below were taken on the schematic before those runs. A sink of 1/100 µm put five times the original gate capacitance on i0_n, which I0 charges, so n_c1 reached only 0.59 of its final voltage by the end of the bias phase and the whole-channel wake bench did not settle within its 250 µs (typical, schematic, run build/mm_wake). With 1/50 µm the wake bench settles in 123.3 µs, and with the original sink and the other changes in 121.3 µs, against 156.7 µs in the last sign-off run (typical, schematic, `signoff sim signoff/lerlogfilter.toml wake` on copies of this netlist). The input clamp of the note on the floating boost drain is part of both runs. The I4 mirror kept its gate area, since a larger gate lowers its pole and adds second harmonic, as the note on slow mirrors records. With the 1/100 µm sink and the I4 mirror, the core block bench (benches/blocks/core.sp, typical, schematic) gives a THD at 1 kHz and 80% of 0.703% against 0.640% before. A 2/40 µm I4 mirror gave 0.715%, and 1/60 µm output NMOS devices, which took the output mirrors' share from 0.145 to 0.090 dB, raised it to 0.827%, so they were not kept. Doubling the loop 2 arrays (Qx, Qy and Qz of 128, Q6 of 256) moved the nominal cutoff of the block bench down by 4.5%, because the collector-substrate capacitance of Q6 adds to C2, so it was not kept either.
 
 Both changes lower gm/ID. The sink's falls from 10.2 to about 7 /V (hand estimate from the diode voltages at 50 and 51 nA of 1/20 and 1/100 µm devices), which should lower its share of the input-referred noise, the largest after the divider in the input-referred noise datasheet. The noise bench was not rerun.
 

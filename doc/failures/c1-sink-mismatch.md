@@ -10,4 +10,4 @@ The sink of 2·I0 at c1 was an NMOS mirror of 1/20 µm devices, with a current m
 
 ## Fix
 
-The sink devices are 1/50 µm, which halves their current mismatch. In the same bench the sink now gives 4.1% and 0.19 dB. A 1/100 µm sink gave 2.8% and 0.13 dB, but its gate capacitance on i0_n, charged by I0, kept n_c1 at 0.59 of its final voltage through the bias phase, and the wake bench did not settle within 250 µs. The remaining spread and its sources are in the lf_core datasheet, section 7.
+Not kept. Sink devices of 1/50 µm halve their current mismatch. In the same bench the sink now gives 4.1% and 0.19 dB. A 1/100 µm sink gave 2.8% and 0.13 dB, but its gate capacitance on i0_n, charged by I0, kept n_c1 at 0.59 of its final voltage through the bias phase, and the wake bench did not settle within 250 µs. The remaining spread and its sources are in the lf_core datasheet, section 7. On the extracted core, with the replica vbnc of lf_bias, the 1/50 µm sink and a 1/40 µm I4 mirror gave a wake-up of 179.1 µs and −41.2 dBc of THD at typical, and the longer devices broke the drawn core's DRC, so lf_core keeps its 1/20 µm sink. The cutoff row under mismatch stays open.
