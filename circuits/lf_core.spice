@@ -122,9 +122,9 @@ XMnref   i0_n   i0_n   vss    vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2
 XMnc1a   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnc1b   n_c1   i0_n   vss    vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* collector cascodes, wide and short so they sit deep in weak inversion
-* and leave the collectors about 0.7 V under vbnc (2.0 V); every VCE stays
-* under 1.5 V at 3.6 V because the collectors follow vbnc, not vdd
+* collector cascodes, wide and short so they sit deep in weak inversion.
+* vbnc is a replica of the stack under one of them, so each top collector
+* sits just above its base at every corner, and no VCE follows vdd.
 XMcc     vdd    vbnc   col    vss sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMc4     p4     vbnc   col4   vss sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMco     out    vbnc   colout vss sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
