@@ -365,16 +365,13 @@ XCnb     nb    vss   cap_cmim w=4u l=4u
 * base at every corner. A vbnc fixed near 2.0 V left the top devices 0.44 V
 * into saturation at 0 C on the slow corner, and the output's second
 * harmonic rose to -31 dBc there.
-* two units, 2 I0: the collector-substrate capacitance of the stack needs
-* that current to bring vbnc up within the bias phase at the slow corner.
-* They leave saturation at 2.7 V and 0 C, which only lowers vbnc by tens
-* of millivolts.
-XPn1     vbnc  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPn2     vbnc  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* one unit, I0; it leaves its saturation at 2.7 V and 0 C, which only
+* lowers vbnc by tens of millivolts
+XPn      vbnc  vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * one core cascode
 XMn      vbnc  vbnc  nn3   vss sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-* 16 instances a junction, 6 nA each, about 0.15 V of collector-base
-* margin over the core's 0.8 nA
+* 16 instances a junction, 3 nA each, about 0.1 V of collector-base margin
+* over the core's 0.8 nA
 XQn3     nn3   nn3   nn2   vss lf_bias_j16
 XQn2     nn2   nn2   nn1   vss lf_bias_j16
 XQn1     nn1   nn1   vss   vss lf_bias_j16
