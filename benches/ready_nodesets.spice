@@ -14,11 +14,11 @@
 * typical and 27 C with the junctions' temperature slope.
 
 * bias
-.nodeset v(xdut.vbnc)                       = {2.373 - 0.0089*temp_step}
+.nodeset v(xdut.vbnc)                       = {2.288 - 0.0092*temp_step}
 .nodeset v(xdut.xbias.xbody.vst)            = {2.015 - 0.027*vdd_step - 0.0002*temp_step}
-.nodeset v(xdut.xbias.xbody.nn3)            = {1.592 - 0.0066*temp_step}
-.nodeset v(xdut.xbias.xbody.nn2)            = {1.061 - 0.0044*temp_step}
-.nodeset v(xdut.xbias.xbody.nn1)            = {0.531 - 0.0022*temp_step}
+.nodeset v(xdut.xbias.xbody.nn3)            = {1.538 - 0.0066*temp_step}
+.nodeset v(xdut.xbias.xbody.nn2)            = {1.025 - 0.0044*temp_step}
+.nodeset v(xdut.xbias.xbody.nn1)            = {0.513 - 0.0022*temp_step}
 .nodeset v(xdut.vbp)                        = {2.223 + 1.078*vdd_step - 0.0004*temp_step}
 .nodeset v(xdut.vbpc)                       = {2.083 + 1.067*vdd_step - 0.0012*temp_step}
 .nodeset v(xdut.xbias.xbody.c1)             = {0.522 - 0.011*vdd_step - 0.0018*temp_step}
@@ -88,9 +88,9 @@
 .nodeset v(xdut.n_c1)                       = {0.502 - 0.014*vdd_step - 0.0019*temp_step}
 .nodeset v(xdut.n_c2)                       = {0.505 - 0.015*vdd_step - 0.0020*temp_step}
 .nodeset v(xdut.xcore.cz)                   = {1.013 - 0.073*vdd_step}
-.nodeset v(xdut.xcore.xbody_col)            = {1.610 - 0.0066*temp_step}
-.nodeset v(xdut.xcore.xbody_col4)           = {1.590 - 0.0066*temp_step}
-.nodeset v(xdut.xcore.xbody_colout)         = {1.590 - 0.0066*temp_step}
+.nodeset v(xdut.xcore.xbody_col)            = {1.560 - 0.0066*temp_step}
+.nodeset v(xdut.xcore.xbody_col4)           = {1.540 - 0.0066*temp_step}
+.nodeset v(xdut.xcore.xbody_colout)         = {1.538 - 0.0066*temp_step}
 .nodeset v(xdut.xcore.xbody_lift)           = {0.496 - 0.011*vdd_step - 0.0019*temp_step}
 .nodeset v(xdut.xcore.xbody_m1)             = {0.973 - 0.022*vdd_step - 0.0039*temp_step}
 .nodeset v(xdut.xcore.xbody_m2)             = {0.978 - 0.024*vdd_step - 0.0040*temp_step}
@@ -263,11 +263,11 @@
 .nodeset v(xdut.xlpr.ya_b)                  = {vdd}
 
 * bias of the load
-.nodeset v(xload.vbnc)                      = {2.373 - 0.0089*temp_step}
+.nodeset v(xload.vbnc)                      = {2.288 - 0.0092*temp_step}
 .nodeset v(xload.xbias.xbody.vst)           = {2.015 - 0.027*vdd_step - 0.0002*temp_step}
-.nodeset v(xload.xbias.xbody.nn3)           = {1.592 - 0.0066*temp_step}
-.nodeset v(xload.xbias.xbody.nn2)           = {1.061 - 0.0044*temp_step}
-.nodeset v(xload.xbias.xbody.nn1)           = {0.531 - 0.0022*temp_step}
+.nodeset v(xload.xbias.xbody.nn3)           = {1.538 - 0.0066*temp_step}
+.nodeset v(xload.xbias.xbody.nn2)           = {1.025 - 0.0044*temp_step}
+.nodeset v(xload.xbias.xbody.nn1)           = {0.513 - 0.0022*temp_step}
 .nodeset v(xload.vbp)                       = {2.223 + 1.078*vdd_step - 0.0004*temp_step}
 .nodeset v(xload.vbpc)                      = {2.083 + 1.067*vdd_step - 0.0012*temp_step}
 .nodeset v(xload.xbias.xbody.c1)            = {0.522 - 0.011*vdd_step - 0.0018*temp_step}
