@@ -4,7 +4,7 @@ Design review
 1 Findings
 ----------
 
-The plan was reviewed before design work. Each finding is listed in the following table with the fix as built and the bench case or row that covers it. A covering case marked *not built* has no bench yet and stands in signoff/pending. Every run named here is a schematic simulation.
+The plan was reviewed before design work. Each finding is listed in the following table with the fix as built and the bench case or row that covers it. A covering case marked *not built* has no bench yet and stands in signoff/pending. Every run named here is a simulation of the schematics, with lf_core from its extracted layout where the row names the whole channel.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,8 @@ The first cut's netlists were read and its whole channel was run with the sequen
    * - 19
      - cap_cmim has no bottom-plate capacitance, and the lift estimate was 40 fF.
      - degrades wake and f3db
-     - The lift wire load is 235 fF, the Metal5 area of about 27,000 µm² at 7.1 aF/µm² and its routing.
-     - wake and tones rows
+     - The lift wire load was 235 fF, the Metal5 area of about 27,000 µm² at 7.1 aF/µm² and its routing. lf_core is now drawn, and every whole-channel bench simulates its extracted netlist in place of the estimate.
+     - wake and tones rows on the extracted core; lf_core sign-off (DRC, LVS, core bench)
    * - 20
      - i_reg needed about 180 nA from the first cycle to reach its level within the bias phase.
      - blocks wake
@@ -178,8 +178,8 @@ Four cases were raised on the first cut's wake-up before the findings above. The
    * - C
      - Noise and Floquet rows judged on the schematic core, not the extracted one.
      - hides a binding miss
-     - The core has no layout yet, so both rows run on the schematic core and stay pending until the extracted core exists.
-     - noise and floquet rows, pending
+     - lf_core is drawn, passes DRC and LVS, and both rows run on its extracted netlist. The noise row stays pending, and at 70 °C its operating point does not converge on the extracted core.
+     - noise and floquet rows on the extracted core
    * - D
      - vdd rising after pd is released loses the precharge and raises ready early.
      - blocks wake
