@@ -52,6 +52,8 @@ The figures below come from schematic simulations made before lf_core was drawn.
 
 The main figures are listed in the following table.
 
+The table below comes from the sign-off run of the schematic netlist before lf_core was drawn. The last clean-clone run, with the extracted core, gave at typical, slow and fast: cutoff 7.87, 6.16 kHz and no value, DC gain 0.18, 0.46 dB and no value, THD -41.8, -40.4 dBc and no value, channel 18.8, 20.3 dB and no value, wake-up 174.5 µs, not settled at 250 µs and 171.5 µs, noise 100.7 and no value, 106.8 and 111.8, 96.7 and 101.6 pA at 27 and 70 °C, Floquet exponent -26,980, -25,830 and -33,440 /s, headroom 2.643 V at slow, enabled current 1.26 µA and power-down current 4.63 nA (schematic with the extracted lf_core).
+
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
 | channel rejection, 1 kHz over 32 kHz | 19.6 dB | 20.5 dB | 17.5 dB | signoff run |
@@ -111,4 +113,4 @@ Two commands build and check everything on a fresh machine, and a third runs the
 | `make test` | runs the Tcl measurement tests, the sequencer's RTL test, `signoff run signoff/lf_core.toml` and `signoff run signoff/lerlogfilter.toml` |
 | `make -j2 crossings` | runs the block decks of benches/blocks/ at the specification's corners and at the crossings of flow/crossings.toml, outside CI; `make crossings-seqblock` and `make crossings-tones` run those sign-off benches at the crossings named in CROSSING_CORNERS |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a clean-clone `.ci/run` of this netlist take 38 minutes of wall time and 282 CPU minutes on 8 cores, which misses the aim of 30 minutes for the whole CI, for the reason given in doc/failures/simulation-cost.md. The other tools are ngspice, Magic, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a clean-clone `.ci/run` take 52 minutes of wall time and 368 CPU minutes on 8 cores with the drawn core, which misses the aim of 30 minutes for the whole CI, for the reason given in doc/failures/simulation-cost.md. That run ended in SIGNOFF PASS for lf_core and SIGNOFF FAIL for lerlogfilter, because the channel, tones, dcgain, thd and stress decks stopped at the fast corner and wake_iso_ripple missed at slow (doc/failures/fast-corner-release-stop.md). The other tools are ngspice, Magic, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
