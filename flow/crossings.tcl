@@ -12,6 +12,9 @@
 
 package require Tcl 8.6
 
+set tool crossings
+source [file join [file dirname [info script]] text.tcl]
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root meas raw.tcl]
 source [file join $root meas signal.tcl]
@@ -19,24 +22,6 @@ source [file join $root meas signal.tcl]
 set config    [file join $root flow crossings.toml]
 set out_root  [file join $root build crossings]
 set kit       [file join $env(PDK_ROOT) ihp-sg13g2]
-
-proc fail {message} {
-    puts stderr "crossings: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # ----------------------------------------------------------------------------
 # Corners

@@ -12,23 +12,8 @@
 package require Tcl 8.6
 package require json
 
-proc fail {message} {
-    puts stderr "netlist2cosim: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    if {[catch {open $path w} handle]} { fail "cannot write $path" }
-    puts -nonewline $handle $text
-    close $handle
-}
+set tool netlist2cosim
+source [file join [file dirname [info script]] text.tcl]
 
 if {[llength $argv] ni {5 7}} {
     fail "usage: netlist2cosim.tcl NETLIST.json TOP VVP OUT.spice OUT.v \[POWER GROUND\]"

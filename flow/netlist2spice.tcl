@@ -8,17 +8,8 @@
 package require Tcl 8.6
 package require json
 
-proc fail {message} {
-    puts stderr "netlist2spice: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    return $text
-}
+set tool netlist2spice
+source [file join [file dirname [info script]] text.tcl]
 
 proc spice_name {name} {
     regsub -all {[^A-Za-z0-9_]} $name _ name

@@ -10,17 +10,8 @@
 package require Tcl 8.6
 package require json
 
-proc fail {message} {
-    puts stderr "netlist2ties: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    return $text
-}
+set tool netlist2ties
+source [file join [file dirname [info script]] text.tcl]
 
 if {[llength $argv] ni {5 7}} {
     fail "usage: netlist2ties.tcl NETLIST.json TOP CELLS.spice OUT.spice LEVELS \[POWER GROUND\]"
