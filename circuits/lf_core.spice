@@ -91,7 +91,13 @@ XMp4d    p4     p4     vdd    vdd sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4
 XMp4o    cz     p4     vdd    vdd sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * capacitors, lower plates on the lifted node
-XC1fix   n_c1   lift   cap_cmim w=18.3u l=18.3u
+* The fixed parts alone set the core during the bias phase. The junction
+* arrays put poles near that section's cutoff, and with the fixed parts in
+* the ratio of C2/C1 it peaked by 1.40 at 20 kHz at the slow corner and
+* rang for 60 us (AC and wake_iso, extracted core). C1's fixed part is
+* therefore half of that ratio's value, which damps it to 1.31; C1 loses
+* 3% and the cutoff rises by about 1.5%.
+XC1fix   n_c1   lift   cap_cmim w=12.94u l=12.94u
 XC2fix   n_c2   lift   cap_cmim w=35.55u l=35.55u
 XC1a     c1_top lift   lf_core_cu
 XC1b     c1_top lift   lf_core_cu

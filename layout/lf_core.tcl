@@ -283,7 +283,7 @@ set cap_site {
     {d d     d     d     d     d     d}
 }
 array set cap_net {c1 c1_top c1fix n_c1 c2 c2_top c2fix n_c2}
-array set cap_size {c1 36.35 c2 36.35 d 36.35 i 36.35 c1fix 18.3 c2fix 35.55}
+array set cap_size {c1 36.35 c2 36.35 d 36.35 i 36.35 c1fix 12.94 c2fix 35.55}
 array set cap_column {c2_top -12.0 c1_top -4.0 n_c1 4.0 n_c2 12.0}
 set cap_x1 [expr {$cap_x0 + 7 * $cap_pitch}]
 set cap_y1 [expr {$cap_y0 + 7 * $cap_pitch}]
