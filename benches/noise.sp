@@ -29,7 +29,10 @@ Hsense   sense  0      Vread 1
 .if (nodeset_temp < 50 || vdd < 3.45)
 .include benches/ready_nodesets.spice
 .endif
-.options keepopinfo
+* gmin is 1e-15 S: with the default 1e-12 S across every junction, Newton
+* and gmin stepping ended in NaN at the typical corner and 70 C on the
+* extracted core, where each junction carries under a nanoampere.
+.options keepopinfo gmin=1e-15
 
 .control
 alterparam nodeset_temp = $temp

@@ -85,8 +85,10 @@ Xdut     vdd vdd_d 0 pd clk ready en boost pre iso seqblock_dut
 
 * The kit flops need the tight charge and truncation tolerances: with the
 * defaults the run stops at the reset release or the flops count wrongly.
+* abstol stays at 1e-14 A here: with the sign-off default of 1e-12 A the
+* slow and fast runs stopped on clk at 12.15 us.
 .option klu
-.options method=gear trtol=1 chgtol=1e-16
+.options method=gear trtol=1 chgtol=1e-16 abstol=1e-14
 
 .control
 save v(vdd_d) v(pd) v(en) v(boost) v(pre) v(iso) v(ready) i(vddd)

@@ -15,8 +15,8 @@ Bpath    path   0      v = exp((v(xdut.core_in) - v(xdut.xcore.xbody_lift))/(2.0
 .control
 set xtrtol=7
 save i(vread) i(vprobe) vdd pd path xdut.boost xdut.ready xdut.core_in xdut.n_c1 xdut.n_c2 xdut.xcore.xbody_lift
-tran 0.5u 250u 0 0.5u
-meas tran ia_meas avg i(vprobe) from=200u to=250u
+tran 0.5u 400u 0 0.5u
+meas tran ia_meas avg i(vprobe) from=350u to=400u
 let ia_abs = abs(ia_meas)
 echo $&ia_abs > ia.txt
 
@@ -34,10 +34,10 @@ meas tran lift_bias  find v(xdut.xcore.xbody_lift) at=t_bias
 meas tran nc1_bias   find v(xdut.n_c1)       at=t_bias
 meas tran nc2_bias   find v(xdut.n_c2)       at=t_bias
 meas tran path_bias  find v(path)           at=t_bias
-meas tran lift_final avg  v(xdut.xcore.xbody_lift) from=200u to=250u
-meas tran nc1_final  avg  v(xdut.n_c1)       from=200u to=250u
-meas tran nc2_final  avg  v(xdut.n_c2)       from=200u to=250u
-meas tran path_final avg  v(path)           from=200u to=250u
+meas tran lift_final avg  v(xdut.xcore.xbody_lift) from=350u to=400u
+meas tran nc1_final  avg  v(xdut.n_c1)       from=350u to=400u
+meas tran nc2_final  avg  v(xdut.n_c2)       from=350u to=400u
+meas tran path_final avg  v(path)           from=350u to=400u
 let t_bias_us = t_bias*1e6
 let lift_ratio = lift_bias/lift_final
 let nc1_ratio = nc1_bias/nc1_final

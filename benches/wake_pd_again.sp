@@ -15,8 +15,8 @@ Bin      0      iin    i = 0.5*ia()
 .control
 set xtrtol=7
 save i(vread) i(vprobe) pd
-tran 0.5u 275u 0 0.5u
-meas tran ia_meas avg i(vprobe) from=225u to=275u
+tran 0.5u 425u 0 0.5u
+meas tran ia_meas avg i(vprobe) from=375u to=425u
 let ia_abs = abs(ia_meas)
 echo $&ia_abs > ia.txt
 

@@ -14,8 +14,8 @@ Bin      0      iin    i = 0.5*ia()
 .control
 set xtrtol=7
 save i(vread) i(vprobe) pd
-tran 0.5u 285u 0 0.5u uic
-meas tran ia_meas avg i(vprobe) from=235u to=285u
+tran 0.5u 435u 0 0.5u uic
+meas tran ia_meas avg i(vprobe) from=385u to=435u
 let ia_abs = abs(ia_meas)
 echo $&ia_abs > ia.txt
 

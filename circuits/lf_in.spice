@@ -40,6 +40,12 @@ XMpo     core_in drain vdd    vdd sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4
 
 * boost current, about 0.8 to 1.4 uA over the corners, independent of vbp
 XMbi     bd     boost_b vdd   vdd sg13_hv_pmos w=0.9u l=100u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* Mbi's channel holds about 0.7 pC while boost is high. When boost falls
+* in nanoseconds, half of it went into bd, which rose to 4.6 V at the fast
+* corner, forward-biased Mbi's drain, and stopped the transient where pd
+* was asserted in the bias phase. About 1 pF to vdd keeps that step near
+* 0.4 V and follows vdd ramps; during boost it empties into ireg through Mbu.
+XCbd     bd     vdd    cap_cmim w=26u l=26u
 * follower, sources only; wide, so that bd leaves Mbi room at the slow corner
 XMbu     bd     cmp    ireg   vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 

@@ -54,7 +54,7 @@ which is Frey's equation, the Mulder paper, Section V, equation (13). Hence
 
 ## 5 Capacitor values
 
-Q = 1/√2 needs C2/C1 = 2 + √3 = 3.732. The core uses C1 = 8.46 pF (0.51 pF fixed and four 1.99 pF units behind the isolation switch) and C2 = 31.7 pF (1.90 pF fixed and fifteen units), a ratio of 3.75 and Q = 0.704. With I0 = 50 nA at 27 °C and 2·nf·UT = 52.6 mV, the equation gives f0 = 9.2 kHz (hand calculation, no parasitics). The schematic's cutoff lies 14% below the hand calculation, both with these values (7.90 kHz, tones bench at the typical corner) and with the first cut's 9.99 pF and 37.4 pF (6.73 kHz against 7.8 kHz), so the units were scaled by the measured ratio to centre the cutoff in the specification's range of 6.0 to 10.5 kHz. The cause of the 14% has not been isolated yet. The fixed parts keep the same ratio, so the core stays a Butterworth section while the switched parts are isolated during the wake-up.
+Q = 1/√2 needs C2/C1 = 2 + √3 = 3.732. The core uses C1 = 8.21 pF (0.26 pF fixed and four 1.99 pF units behind the isolation switch) and C2 = 31.7 pF (1.90 pF fixed and fifteen units), a ratio of 3.86 and Q = 0.687 (with 0.51 pF fixed, the value the cutoff figures below were taken with, 3.75 and 0.704). With I0 = 50 nA at 27 °C and 2·nf·UT = 52.6 mV, the equation gives f0 = 9.2 kHz (hand calculation, no parasitics). The schematic's cutoff lies 14% below the hand calculation, both with these values (7.90 kHz, tones bench at the typical corner) and with the first cut's 9.99 pF and 37.4 pF (6.73 kHz against 7.8 kHz), so the units were scaled by the measured ratio to centre the cutoff in the specification's range of 6.0 to 10.5 kHz. The cause of the 14% has not been isolated yet. The fixed parts at first kept the same ratio, so that the core would stay a Butterworth section near 17·f0 while the switched parts are isolated during the wake-up. On the extracted core that section peaked by 1.40 at 20 kHz at the slow corner, because the poles of the junction arrays lie near it, so C1's fixed part is now half that value, which damps it (doc/failures/iso-state-ringing.md).
 
 I0 is proportional to absolute temperature, and the ΔVBE cell that sets it uses the same nf as the core's junctions, so UT and nf cancel from ω0. What remains is the temperature coefficient of the rppd resistor and of the MIM capacitors.
 

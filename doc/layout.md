@@ -30,7 +30,7 @@ The row order of each block, from the bottom, is given in the following table.
 
 ## 3 Capacitor array
 
-The units are those of circuits/lf_core.spice: 36.35 µm squares of 1.99 pF, with C1's fixed part of 18.3 µm and C2's of 35.55 µm in sites of their own. The site map, with row 0 at the bottom, is shown in the following table, where C1 and C2 mark switched units, C1f and C2f the fixed parts and D a dummy.
+The units are those of circuits/lf_core.spice: 36.35 µm squares of 1.99 pF, with C1's fixed part of 12.94 µm and C2's of 35.55 µm in sites of their own. The site map, with row 0 at the bottom, is shown in the following table, where C1 and C2 mark switched units, C1f and C2f the fixed parts and D a dummy.
 
 | Row | Sites |
 |---|---|

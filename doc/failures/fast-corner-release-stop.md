@@ -8,6 +8,14 @@ In the clean-clone sign-off run of the netlist with the drawn core and the one-u
 
 A hand run of the fast dcgain deck of that netlist with every node saved shows lf_bias in power-down at the stop, with en low, c1 and vb held at vss by their clamps, and no node of lf_bias moving. The stop falls on the edge of the Schmitt trigger that releases rst_b in lf_dsw: its output r_n had just begun to fall. From a 64 ns step the step was cut to 6e-18 s without Newton's method converging, and the element that failed the convergence test was the first npn13G2 of lf_bias, which carries no current in power-down. The sign-off options then set abstol to 1e-14 A, so the current test of each HBT asked for 10 fA. The same deck with abstol at its default of 1e-12 A ran through and gave 0.049 dB, and a 1 us step limit with 1e-14 A stopped at the same instant (hand runs of the run folder of `signoff sim signoff/lerlogfilter.toml dcgain --corner fast`, extracted core).
 
+## Why the convergence test fails
+
+ngspice's convergence test of a VBIC instance compares the linear prediction of each of its currents with the evaluated current, including the currents through its internal collector and base resistors. For the npn13G2 these are 22 to 82 Ohm, so the test asks the voltage across them to move by less than abstol times that resistance between Newton iterations: 0.2 pV at 1e-14 A and 22 pV at 1e-12 A. An HBT in power-down carries no current, so the relative part of the tolerance is nil, and abstol alone decides. At an event that takes many Newton iterations across the whole matrix, such as the regenerative edge of a Schmitt trigger, these sub-picovolt changes on the internal nodes of idle HBTs were enough to fail the test at every step size.
+
+Hand runs of run folders that stopped showed that the stops move rather than vanish: with abstol at 1e-12 A, a run of the typical wake deck with Cz a quarter of its area stopped at 2.8 us and ran through with abstol 1e-10 A, with gmin at 1e-15 S, with the trapezoidal method or without KLU; the fast dcgain deck with the boost-drain capacitor stopped at 2.674 us with gmin at 1e-15 S and ran through with abstol 1e-11 A; and a typical tones deck with Cz a quarter of its area stopped at 61.2 us with abstol at 1e-11 and 1e-12 A and ran through with 1e-13 A or without KLU.
+
 ## Fix
 
 The sign-off options use the default abstol of 1e-12 A. With it, `signoff sim` of channel, tones, thd, stress and dcgain at the fast corner ran through: channel 16.8 dB, f3db 10.05 kHz, thd -42.6 dBc, vce_max 0.95 V, dcgain 0.049 dB (extracted core, before the change of C1's fixed part). The floquet deck keeps its own tighter tolerances.
+
+This is a workaround, not a cure: which run stops at such an event still moves with small changes of the netlist, as the runs above show. Three tones and four dcgain mismatch samples and the wake_pd_again runs at slow and fast stopped in the next sign-off run, each on the cases listed under pending rows.

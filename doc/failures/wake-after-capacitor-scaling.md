@@ -25,3 +25,9 @@ So the states at the end of the bias phase are 25 to 30 mV from their settled va
 ## Fix
 
 None yet. The next steps are a longer gap between pre and iso in lf_seq, or a smaller input pair, each checked against the followers' offset budget. The wake row stays in signoff/pending with these figures.
+
+## The slow corner on the extracted core
+
+With the drawn core and C1's fixed part halved, the slow wake run is still outside its band at 250 us (`signoff sim signoff/lerlogfilter.toml wake --corner slow`, extracted core). A hand run of its run folder with the core nodes saved shows that the core is far from its operating point when the bias phase ends at 37 us: lift is at 0.316 V against 0.538 V settled, and n_c1 and n_c2 lie 100 and 130 mV below lift, where they settle 20 mV below it. The switched tops float with lift while iso is high, as intended. In the last 7 us of the bias phase n_c2 falls from 0.375 to 0.188 V. Qz's emitter s is then 40 mV above its settled value, so Q6 sinks about five times its settled I6 from n_c2, while cz, the gate of Mz, climbs only slowly with the rest of the core (0.81 V at 37 us, 1.05 V settled). When pre rises the followers drive the switched tops down to n_c1 and n_c2, 100 mV below lift, and the charge for that pulls lift down to 0.12 V, where it stays through the precharge. After iso falls lift has to climb 0.42 V with the whole capacitor bank on it, which takes until about 120 us, and the filter's own ringing at 6 kHz then decays past 250 us.
+
+So at the slow corner the precharge copies a state that is not the operating point, and the followers make it worse. The next steps are a faster start of loop 2 while bias_en is high, so that I6 does not overshoot while I4 is still small, and a bias phase that ends only once lift is near its operating point. The wake decks now run for 150 us longer, so that the slow corner gives a figure.
