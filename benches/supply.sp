@@ -10,7 +10,12 @@
 * block in this deck stopped the run at the release of pd.
 Rsrc     iin    0      100meg
 
-.options klu
+* abstol is 1e-11 A in this deck. With the sign-off default of 1e-12 A
+* the run stopped at the release of rst_b (2.91 us), on the convergence
+* test of an idle HBT (doc/failures/fast-corner-release-stop.md). 10 pA is
+* about 1% of one junction instance's current, and the enabled current came
+* out at 1.26337 uA with both 1e-11 and 1e-13 A (hand runs of this deck).
+.options klu abstol=1e-11
 .control
 set xtrtol=7
 save i(vdd) i(vddd) xdut.boost vdd

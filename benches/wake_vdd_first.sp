@@ -10,7 +10,11 @@
 Rsrc     iin    0      100meg
 Bin      0      iin    i = 0.5*ia()
 
-.options klu
+* abstol is 1e-11 A in this deck. With the sign-off default of 1e-12 A
+* the slow run stopped at the release of rst_b (36.3 us), on the convergence
+* test of an idle HBT (doc/failures/fast-corner-release-stop.md); with
+* 1e-11 A it ran through (253.45 us, hand run of that run folder).
+.options klu abstol=1e-11
 .control
 set xtrtol=7
 save i(vread) i(vprobe) pd
