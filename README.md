@@ -48,36 +48,38 @@ The macro pins are listed in the following table.
 
 ## 3 Results
 
-The figures below come from schematic simulations made before lf_core was drawn. The layout of lf_core, its sign-off and its first whole-channel figures are in the lf_core layout datasheet. Unless the run column says otherwise, each comes from `signoff run signoff/lerlogfilter.toml` on this netlist (schematic); `sim BENCH` stands for `signoff sim signoff/lerlogfilter.toml BENCH --samples 0`, and the block decks in benches/blocks/ are hand-run. The sign-off ends in SIGNOFF OPEN, and every row that is missed or not measured stands in signoff/pending with its reason.
+Every figure below comes from a simulation of the schematics with lf_core from its extracted layout (build/lf_core_extracted.spice, written by `make layout`). Unless the run column says otherwise, it comes from the clean-clone `.ci/run` of this netlist, which ends in `signoff run signoff/lerlogfilter.toml`; `sim BENCH` stands for `signoff sim signoff/lerlogfilter.toml BENCH --samples 0`, and the block decks in benches/blocks/ are hand-run on the schematic. The layout of lf_core and its own sign-off are in the lf_core layout datasheet. The sign-off ends in SIGNOFF OPEN, and every row that is missed stands in signoff/pending with its reason.
 
 The main figures are listed in the following table.
 
-The table below comes from the sign-off run of the schematic netlist before lf_core was drawn. The last clean-clone run, with the extracted core, gave at typical, slow and fast: cutoff 7.87, 6.16 kHz and no value, DC gain 0.18, 0.46 dB and no value, THD -41.8, -40.4 dBc and no value, channel 18.8, 20.3 dB and no value, wake-up 174.5 µs, not settled at 250 µs and 171.5 µs, noise 100.7 and no value, 106.8 and 111.8, 96.7 and 101.6 pA at 27 and 70 °C, Floquet exponent -26,980, -25,830 and -33,440 /s, headroom 2.643 V at slow, enabled current 1.26 µA and power-down current 4.63 nA (schematic with the extracted lf_core).
-
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| channel rejection, 1 kHz over 32 kHz | 19.6 dB | 20.5 dB | 17.5 dB | signoff run |
-| -3 dB frequency, 10% multitone | 7.90 kHz | 6.20 kHz | 10.09 kHz | signoff run |
-| -3 dB frequency under mismatch, samples that ran through | 7.06 to 10.00 kHz (9) | 4.92 to 8.09 kHz (10) | 8.42 to 12.39 kHz (9) | signoff run |
-| DC current gain | 0.11 dB | -0.34 dB | 0.09 dB | signoff run |
-| DC current gain under mismatch, samples that ran through | -0.86 to 0.92 dB (9) | -1.18 to 0.62 dB (10) | -0.74 to 1.06 dB (9) | signoff run |
-| THD, 1 kHz at 80% | -43.3 dBc | -30.9 dBc | -44.6 dBc | signoff run |
-| wake-up settling, 0.5·I0 input | 156.7 µs | 186.4 µs | 144.0 µs | signoff run |
-| input path at the end of the bias phase, over its final value | 1.013 | 0.727 | 0.996 | signoff run |
-| settling after pd asserted in the bias phase | 127.6 µs | 194.2 µs | 144.1 µs | signoff run |
-| settling after vdd, then vdd_d | stops at 4.7 µs | 178.6 µs | 143.9 µs | signoff run |
-| settling after vdd_d, then vdd | 161.0 µs | stops at 5.7 µs | 143.9 µs | signoff run |
-| output step over input step, iso held, 30 fF on each core node | 1.015 | 1.005 to 1.006 | 1.016 | signoff run |
-| output swing after the step, iso held | 0.17 to 0.19% | 0.15 to 0.17% | 0.05 to 0.06% | signoff run |
-| input-referred noise, 100 Hz to 10 kHz, 27 and 70 °C | 100.2 and 105.3 pA | 106.7 and 111.9 pA | 96.2 and 101.2 pA | signoff run |
-| Floquet exponent, 5 kHz tone at 80% | not measured | -29,400 /s | -32,200 /s | signoff run |
-| largest HBT collector-emitter voltage | 1.13 V | 1.10 V | 1.35 V | signoff run |
-| least phase margin of every loop | 58.3° | 56.6° | 60.1° | signoff run |
-| enabled current, both supplies, less the kit cells' idle current | 1.21 µA | | | signoff run |
-| power-down current, clk running and vdd_d at 0 V, 70 °C | | | 4.55 and 4.01 nA | signoff run |
+| channel rejection, 1 kHz over 32 kHz | 18.6 dB | 20.1 dB | 16.7 dB | signoff run |
+| -3 dB frequency, 10% multitone | 7.85 kHz | 6.13 kHz | 10.04 kHz | signoff run |
+| -3 dB frequency under mismatch, ten samples | 6.90 to 9.23 kHz | 5.27 to 7.42 kHz | 8.98 to 11.43 kHz | signoff run |
+| DC current gain | 0.18 dB | 0.44 dB | 0.05 dB | signoff run |
+| DC current gain under mismatch, ten samples | -0.82 to 1.34 dB | -0.59 to 1.63 dB | -0.87 to 1.11 dB | signoff run |
+| THD, 1 kHz at 80% | -41.9 dBc | -40.6 dBc | -42.7 dBc | signoff run |
+| wake-up settling, 0.5·I0 input | 162.1 µs | 251.0 µs | 158.8 µs | signoff run |
+| input path at the end of the bias phase, over its final value | 1.009 | 0.818 | 1.015 | signoff run |
+| settling after pd asserted in the bias phase | 165.5 µs | 260.5 µs | 154.3 µs | signoff run |
+| settling after vdd, then vdd_d | 162.5 µs | 253.5 µs | 158.8 µs | signoff run |
+| settling after vdd_d, then vdd | 162.5 µs | 253.5 µs | 158.8 µs | signoff run |
+| output step over input step, iso held, 30 fF on each core node | 1.032 to 1.033 | 1.042 to 1.043 | 1.010 | signoff run |
+| output swing after the step, iso held | 0.18 to 0.20% | 0.54 to 0.60% | 0.18 to 0.20% | signoff run |
+| input-referred noise, 100 Hz to 10 kHz, 27 and 70 °C | 99.8 and 105.1 pA | 105.7 and 111.2 pA | 96.1 and 101.3 pA | signoff run |
+| Floquet exponent, 80% tone | -27,985 /s | -26,823 /s | -33,860 /s | signoff run |
+| largest HBT collector-emitter voltage | 1.07 V | 1.10 V | 0.96 V | signoff run |
+| least phase margin of every loop | 61.1° | 60.5° | 62.6° | signoff run |
+| enabled current, both supplies, less the kit cells' idle current | 1.263 µA | | | signoff run |
+| power-down current, clk running and vdd_d at 0 V, 70 °C | | | 4.63 and 4.08 nA | signoff run |
+| lowest supply keeping gain and I0 within 1%, 0 °C | | 2.651 V | | signoff run |
 | PTAT bias 50 µs after release or ramp, over a forced reference | 1.000 | 0.999 to 1.000 | 1.000 | signoff run |
+| vdd_s over vdd_d where rst_b crosses half of vdd_s; flops not in reset, shifter outputs in power-down, wrong phases | 0.998; 0, 0, 0 | 0.998; 0, 0, 0 | 0.997; 0, 0, 0 | signoff run |
 | follower offset, three sigma, followers 1 and 2 | | 6.1 and 6.6 mV | | benches/blocks/pre.sp, 100 samples |
 | lf_in current error at the end of the bias phase | 0.15% | 0.04% | 0.07% | benches/blocks/input.sp |
+
+The wake-up, its three cases and the noise miss at every corner, the mismatch rows miss at some corners, and the input path misses at slow; the reasons are in signoff/pending and in doc/failures/.
 
 The sequencer views are used as listed in the following table. All three are written by the Makefile from the one Yosys netlist.
 
@@ -87,19 +89,20 @@ The sequencer views are used as listed in the following table. All three are wri
 | cosim | build/lf_seq_cosim.spice | channel, wake and its cases, tones, dcgain, thd, stress, headroom, supply |
 | ready | build/lf_seq_ready.spice | noise, floquet |
 
-The CPU time of each bench at the typical corner, one thread, is listed in the following table. Each is the user time of `sim BENCH` while up to eight simulations shared the machine, so the figures are upper bounds. The whole-channel transients miss the budget of 120 s, for the reason given in doc/failures/simulation-cost.md.
+The time of each run at the typical corner, one thread, is listed in the following table. Each is the time from the start to the end of the run's log in the clean-clone `.ci/run`, while eight runs shared the 8 cores, so the figures are upper bounds of the CPU time. Runs over the budget of 120 s are explained in doc/failures/simulation-cost.md.
 
-| Bench | CPU time (s) | Bench | CPU time (s) |
+| Bench | Time (s) | Bench | Time (s) |
 |---|---|---|---|
-| wake | 233 | tones | 227 |
-| channel | 285 | dcgain | 216 |
-| thd | 239 | stress | 201 |
-| wake_iso | 103 | wake_vdd_first | 247 |
-| wake_pd_again | stops at 20 µs | wake_vddd_first | 218 |
-| supply | 192 | headroom | over 300 at slow, the only corner it runs at |
-| noise | about 50 a run, two temperatures in parallel | floquet | 133 at typical, 83 at slow, 115 at fast |
-| loops | 97 | startup | 35 (44 at slow, 35 at fast) |
-| pdown | 102 at fast | seqblock | 332 |
+| wake | 111 | tones | 124 |
+| channel | 126 | dcgain | 97 |
+| thd | 124 | stress | 111 |
+| wake_iso | 47 | wake_vdd_first | 124 |
+| wake_pd_again | 164 | wake_vddd_first | 134 |
+| supply | 105 | headroom | 101 at slow, the only corner it runs at |
+| noise | 58 and 60, at 27 and 70 °C | floquet | 163 at typical, 40 at slow, 78 at fast |
+| loops | 42 | startup | 13 |
+| pdown | 74 at fast | seqblock | 193 |
+| ten mismatch samples of tones and dcgain at three corners | 6,410 in all, 107 a run | | |
 
 The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2. The same decks at six crossings of process, passives, temperature and supply, with the tones and sequencer benches at some of them, are recorded in doc/crossings.md. No crossing misses a row.
 
@@ -113,4 +116,4 @@ Two commands build and check everything on a fresh machine, and a third runs the
 | `make test` | runs the Tcl measurement tests, the sequencer's RTL test, `signoff run signoff/lf_core.toml` and `signoff run signoff/lerlogfilter.toml` |
 | `make -j2 crossings` | runs the block decks of benches/blocks/ at the specification's corners and at the crossings of flow/crossings.toml, outside CI; `make crossings-seqblock` and `make crossings-tones` run those sign-off benches at the crossings named in CROSSING_CORNERS |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a clean-clone `.ci/run` take 52 minutes of wall time and 368 CPU minutes on 8 cores with the drawn core, which misses the aim of 30 minutes for the whole CI, for the reason given in doc/failures/simulation-cost.md. That run ended in SIGNOFF PASS for lf_core and SIGNOFF FAIL for lerlogfilter, because the channel, tones, dcgain, thd and stress decks stopped at the fast corner and wake_iso_ripple missed at slow (doc/failures/fast-corner-release-stop.md). The other tools are ngspice, Magic, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a clean-clone `.ci/run` take 27.9 minutes of wall time and 194 CPU minutes on 8 cores with the drawn core, within the aim of 30 minutes. That run ended in SIGNOFF PASS for lf_core and SIGNOFF OPEN for lerlogfilter. `.ci/run` asks apt for Magic where it is missing; whether the distribution's package reads the kit's magicrc has not been tried. The other tools are ngspice, Magic, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.

@@ -46,15 +46,15 @@ C1 is centred on the array, with its fixed part in the middle, and C2 forms the 
 
 ## 4 Results
 
-The layout was checked by `signoff run signoff/lf_core.toml`, which ended in SIGNOFF PASS. Its extracted netlist is Magic's, with selft=0 on every npn13G2, as section 5 explains. The kit's KLayout deck found no error, antennas and density aside, and netgen matched the extracted layout to the schematic uniquely. The figures of that run are listed in the following table. The cutoffs come from the core bench on the extracted layout.
+The layout was checked by `signoff run signoff/lf_core.toml`, which ended in SIGNOFF PASS. Its extracted netlist is Magic's, with selft=0 on every npn13G2, as section 5 explains. The kit's KLayout deck found no error, antennas and density aside, and netgen matched the extracted layout to the schematic uniquely. The figures of the clean-clone `.ci/run` with C1's fixed part of 12.94 µm are listed in the following table; with the former 18.3 µm part the cutoffs were 7.97, 7.19 and 9.08 kHz. The cutoffs come from the core bench on the extracted layout.
 
 | Figure | Value |
 |---|---|
 | Area | 257,560 µm² (572.8 by 449.7 µm) |
 | Wiring capacitance, all nets | 3,685 fF |
-| Cutoff, core bench, typical | 7.97 kHz |
-| Cutoff, core bench, slow | 7.19 kHz |
-| Cutoff, core bench, fast | 9.08 kHz |
+| Cutoff, core bench, typical | 7.95 kHz |
+| Cutoff, core bench, slow | 7.17 kHz |
+| Cutoff, core bench, fast | 9.07 kHz |
 
 The extracted wiring capacitance of the main nodes, summed over all its neighbours, is compared with the schematic's former estimate in the following table.
 
@@ -85,4 +85,4 @@ The benches run at the typical corner with the extracted core are listed in the 
 | wake | input path current at the end of the bias phase over its final value | 0.806 | 1.013 | |
 | stress | highest VCE | 1.131 V | 1.35 V, worst corner | |
 
-With the extracted core the input path reaches only 0.806 of its final current by the end of the bias phase, so the wake_input_path row is now missed at the typical corner as well, and the wake-up takes 20 µs longer. The cause has not been isolated. The loops bench gave a least phase margin of 58.3° on the netlist before selft=0 was added, which does not change its schematic body. The noise bench, run before the dummies were tied to vss, gave 100.6 pA at 27 °C and found no operating point at 70 °C (see the failure note "Self-heating back on in the extracted core"). The thd, dcgain, floquet, supply, pdown and other wake benches, and the slow and fast corners, have not been run on the extracted core.
+With the extracted core the input path reaches only 0.806 of its final current by the end of the bias phase, so the wake_input_path row is now missed at the typical corner as well, and the wake-up takes 20 µs longer. The cause has not been isolated. The loops bench gave a least phase margin of 58.3° on the netlist before selft=0 was added, which does not change its schematic body. The noise bench, run before the dummies were tied to vss, gave 100.6 pA at 27 °C and found no operating point at 70 °C (see the failure note "Self-heating back on in the extracted core"). The thd, dcgain, floquet, supply, pdown and other wake benches, and the slow and fast corners, had not been run on the extracted core at that point. Every bench has since run on the extracted core at each of its corners in the clean-clone `.ci/run`, and the README's results table gives those figures.
