@@ -40,8 +40,8 @@ XMpo     core_in drain vdd    vdd sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4
 
 * boost current, about 0.8 to 1.4 uA over the corners, independent of vbp
 XMbi     bd     boost_b vdd   vdd sg13_hv_pmos w=0.9u l=100u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-* Mbi's channel holds about 0.7 pC while boost is high. When boost falls
-* in nanoseconds, half of it went into bd, which rose to 4.6 V at the fast
+* Mbi's channel holds about 0.7 pC while boost is high (estimate from its
+* gate area). When boost falls in nanoseconds, part of it went into bd, which rose to 4.6 V at the fast
 * corner, forward-biased Mbi's drain, and stopped the transient where pd
 * was asserted in the bias phase. About 1 pF to vdd keeps that step near
 * 0.4 V and follows vdd ramps; during boost it empties into ireg through Mbu.

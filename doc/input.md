@@ -8,7 +8,7 @@ While boost is high, a follower Mbu lifts ireg with the boost current of Mbi, a 
 
 In power-down the pin and ireg are held at vss, and the comparator output at vdd. Without the pin clamp the source charges the pin to about 2.5 V, and it takes some 60 µs to come down.
 
-While boost is low and en high, Mbk and Mbke hold bd, the drain of Mbi, at vdd. Left open, bd was lifted to as much as 6.5 V through the gate of Mbi when boost fell, and two mismatch samples of the whole channel stopped there, as the note on the floating boost drain describes. Mbke opens that path in power-down, where Mbu conducts into the clamped ireg. The clamp acts only once boost is low, so a nanosecond fall of boost still put about half of Mbi's channel charge onto bd, which reached 4.6 V at the fast corner when pd was asserted in the bias phase and the transient stopped there. Cbd, about 1 pF from bd to vdd, divides that step to about 0.4 V (doc/failures/boost-drain-kick.md).
+While boost is low and en high, Mbk and Mbke hold bd, the drain of Mbi, at vdd. Left open, bd was lifted to as much as 6.5 V through the gate of Mbi when boost fell, and two mismatch samples of the whole channel stopped there, as the note on the floating boost drain describes. Mbke opens that path in power-down, where Mbu conducts into the clamped ireg. The clamp acts only once boost is low, so a nanosecond fall of boost still put part of Mbi's channel charge onto bd, which reached 4.6 V at the fast corner when pd was asserted in the bias phase and the transient stopped there. Cbd, about 1 pF from bd to vdd, divides that step to about 0.4 V (doc/failures/boost-drain-kick.md).
 
 The boost edge of lf_bias now drives a small switch and no longer the gate of its long current limiter, whose channel charge moved I0 by 14% when boost fell.
 

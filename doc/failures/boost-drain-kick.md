@@ -6,7 +6,7 @@ In the clean-clone sign-off run with the drawn core and the default abstol, wake
 
 ## Cause
 
-A hand run of the fast wake_pd_again run folder with every node saved shows that pd, asserted again at 20 us during the bias phase, resets the sequencer, so boost falls from 3.6 V to 0 within about 2 ns. Mbi of lf_in, the 0.9/100 um PMOS that sources the boost current into bd, then turns off, and about half of its channel charge, some 0.35 pC, goes into bd, which has only tens of femtofarads. bd rose to 4.6 V, a volt above vdd, forward-biasing Mbi's drain into its well, and the transient stopped while it fell back. The clamp Mbk and Mbke holds bd at vdd only once boost is low and en high, too late for a nanosecond edge, and in this case en falls at the same time.
+A hand run of the fast wake_pd_again run folder with every node saved shows that pd, asserted again at 20 us during the bias phase, resets the sequencer, so boost falls from 3.6 V to 0 within about 2 ns. Mbi of lf_in, the 0.9/100 um PMOS that sources the boost current into bd, then turns off, and part of its channel charge (about 0.35 pC if half of it, by an estimate from the gate area) goes into bd, which has only tens of femtofarads. bd rose to 4.6 V, a volt above vdd, forward-biasing Mbi's drain into its well, and the transient stopped while it fell back. The clamp Mbk and Mbke holds bd at vdd only once boost is low and en high, too late for a nanosecond edge, and in this case en falls at the same time.
 
 ## Fix
 

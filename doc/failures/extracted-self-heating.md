@@ -13,3 +13,5 @@ The schematic gives every npn13G2 selft=0, because each junction dissipates abou
 make layout writes build/lf_core_extracted.spice from Magic's netlist with selft=0 added to every npn13g2 line, and both configurations name it as the extracted netlist of lf_core. signoff still matches it to the schematic in its LVS check. The NaN message and the singular-matrix warnings are gone since.
 
 The noise bench's operating point at 70 °C still fails with the extracted core, with every node voltage NaN after gmin stepping. Tying the 208 dummy junctions of the arrays to vss in a hand-edited copy of the deck did not change that. Its cause is open.
+
+Later fix: the noise deck sets gmin to 1e-15 S. With the default 1e-12 S across every junction, Newton's method and gmin stepping ended in NaN at the typical corner and 70 C; with 1e-15 S the operating point converged and gave 105.1 pA (hand run of that run folder, then the clean-clone sign-off run, extracted core). Why 1e-12 S leads to NaN there was not traced.

@@ -19,3 +19,5 @@ Hand runs of run folders that stopped showed that the stops move rather than van
 The sign-off options use the default abstol of 1e-12 A. With it, `signoff sim` of channel, tones, thd, stress and dcgain at the fast corner ran through: channel 16.8 dB, f3db 10.05 kHz, thd -42.6 dBc, vce_max 0.95 V, dcgain 0.049 dB (extracted core, before the change of C1's fixed part). The floquet deck keeps its own tighter tolerances.
 
 This is a workaround, not a cure: which run stops at such an event still moves with small changes of the netlist, as the runs above show. Three tones and four dcgain mismatch samples and the wake_pd_again runs at slow and fast stopped in the next sign-off run, each on the cases listed under pending rows.
+
+Three decks set their own abstol on top of the sign-off options, each because a run of it stopped at such an event with 1e-12 A: seqblock keeps 1e-14 A (its slow and fast runs stopped on clk at 12.15 us), and supply and wake_vdd_first use 1e-11 A (supply stopped at 2.91 us at typical, wake_vdd_first at 36.3 us at slow, both at the release of rst_b). These are special cases on the shared options, not a fix of the mechanism; a cure would have to keep the idle HBTs' convergence test from failing on sub-picovolt changes, which was not found.
