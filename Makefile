@@ -6,11 +6,12 @@ CONFIG := signoff/lerlogfilter.toml
 
 .PHONY: all netlists layout channel test test-signoff clean
 
-all: netlists layout channel
+all: netlists model layout channel
 
 include mk/logic.mk
 include mk/meas.mk
 include mk/crossings.mk
+include mk/model.mk
 
 netlists: $(LOGIC_VIEWS)
 
@@ -43,16 +44,16 @@ build/lf_core_extracted.spice: build/lf_core.gds
 # Channel bench at the typical corner
 # ----------------------------------------------------------------------------
 
-channel: netlists
+channel: netlists model
 	signoff sim $(CONFIG) channel --corner typical
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: netlists layout test-meas test-rtl test-signoff
+test: netlists model layout test-meas test-rtl test-signoff
 
-test-signoff: netlists layout
+test-signoff: netlists model layout
 	signoff run signoff/lf_core.toml
 	signoff run $(CONFIG)
 
