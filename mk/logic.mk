@@ -9,7 +9,7 @@ LOGIC_READY      = bias_en=1 boost=0 pre=0 iso=0 ready=1
 LOGIC_VIEWS      = build/lf_seq_cells.spice build/lf_seq_cosim.spice build/lf_seq_cosim.vvp \
                    build/lf_seq_ready.spice
 
-.PHONY: test-rtl
+.PHONY: test-rtl logic-bench
 
 # ----------------------------------------------------------------------------
 # Synthesis
@@ -43,6 +43,32 @@ build/lf_seq_cosim.vvp: build/lf_seq_cosim.v build/lf_seq.v
 
 build/lf_seq_ready.spice: build/lf_seq.json flow/netlist2ties.tcl
 	tclsh flow/netlist2ties.tcl $< lf_seq $(LOGIC_CELL_SPICE) $@ '$(LOGIC_READY)' vdd_s vss
+
+# ----------------------------------------------------------------------------
+# Logic bench inputs
+# ----------------------------------------------------------------------------
+
+logic-bench: build/lf_seq_probe.vvp build/lf_seq_reset_rtl.vvp build/lf_seq_reset_cells.vvp \
+             build/lf_filter.osdi
+
+build/lf_seq_probe.vvp: tests/rtl/lf_seq_probe.sv rtl/lf_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -s lf_seq_probe -o $@ $^
+
+build/lf_seq_reset_rtl.vvp: tests/rtl/lf_seq_reset_tb.sv rtl/lf_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -s lf_seq_reset_tb -o $@ $^
+
+build/lf_seq_reset_cells.vvp: tests/rtl/lf_seq_reset_tb.sv build/lf_seq.v
+	iverilog -g2012 -s lf_seq_reset_tb -o $@ $^ $(LOGIC_CELL_V) 2> build/lf_seq_reset_cells.iverilog.log \
+	    || { cat build/lf_seq_reset_cells.iverilog.log >&2; exit 1; }
+	@grep -v 'sorry: ifnone with an edge-sensitive path is not supported' \
+	    build/lf_seq_reset_cells.iverilog.log >&2 || true
+
+build/lf_filter.osdi: model/lf_filter.va
+	@mkdir -p build
+	openvaf $< -o $@ > build/lf_filter.openvaf.log 2>&1 \
+	    || { cat build/lf_filter.openvaf.log >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # RTL test
