@@ -65,11 +65,6 @@ build/lf_seq_reset_cells.vvp: tests/rtl/lf_seq_reset_tb.sv build/lf_seq.v
 	@grep -v 'sorry: ifnone with an edge-sensitive path is not supported' \
 	    build/lf_seq_reset_cells.iverilog.log >&2 || true
 
-build/lf_filter.osdi: model/lf_filter.va
-	@mkdir -p build
-	openvaf $< -o $@ > build/lf_filter.openvaf.log 2>&1 \
-	    || { cat build/lf_filter.openvaf.log >&2; exit 1; }
-
 # ----------------------------------------------------------------------------
 # RTL test
 # ----------------------------------------------------------------------------

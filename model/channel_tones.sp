@@ -4,8 +4,10 @@
 .include benches/next_stage.spice
 
 * The channel starts from the enabled operating point of the ready view, as
-* in the noise and floquet benches, and takes the tones bench's multitone at
-* 10% of the load's IA from 100 us on.
+* in the noise and floquet benches, and takes a multitone at 10% of the
+* load's IA from 100 us on. It has the tones bench's form with nine tones up
+* to 17 kHz, so that a cutoff well above the fast corner's is still found.
+* The Schroeder phases of nine tones give a unit sum that peaks at 4.186.
 .param nodeset_temp = 27
 .param vdd_step = {vdd - 3.3} temp_step = {nodeset_temp - 27}
 
@@ -30,15 +32,17 @@ Vprobe   ia_probe 0    1.5
 .func ia() {abs(i(vprobe))}
 .func ramp(t0) {min(max((time - t0)/1u, 0), 1)}
 .param tstart = 100u
-.param atone  = {0.1/3.606}
+.param atone  = {0.1/4.186}
 Bin      0      iin    i = atone*ia()*ramp(tstart)*(
 +                        sin(2*pi*1k*(time - tstart))
-+                      + sin(2*pi*3k*(time - tstart) + 5.3856)
-+                      + sin(2*pi*5k*(time - tstart) + 3.5904)
-+                      + sin(2*pi*7k*(time - tstart) + 0.8976)
-+                      + sin(2*pi*9k*(time - tstart) + 3.5904)
-+                      + sin(2*pi*11k*(time - tstart) + 5.3856)
-+                      + sin(2*pi*13k*(time - tstart)))
++                      + sin(2*pi*3k*(time - tstart) + 5.5851)
++                      + sin(2*pi*5k*(time - tstart) + 4.1888)
++                      + sin(2*pi*7k*(time - tstart) + 2.0944)
++                      + sin(2*pi*9k*(time - tstart) + 5.5851)
++                      + sin(2*pi*11k*(time - tstart) + 2.0944)
++                      + sin(2*pi*13k*(time - tstart) + 4.1888)
++                      + sin(2*pi*15k*(time - tstart) + 5.5851)
++                      + sin(2*pi*17k*(time - tstart)))
 
 .options klu gmin=1e-15
 

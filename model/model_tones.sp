@@ -1,6 +1,6 @@
 * model bench: -3 dB frequency of the Verilog-A model
-* The model takes the parameters of the block runs and the tones bench's
-* multitone at 10% of its class-A input.
+* The model takes the parameters of the block runs and the multitone of
+* model/channel_tones.sp at 10% of its class-A input.
 .model lf_core_model lf_filter i0={i0} c1={c1} c2={c2} cpar={cpar} nfut={nfut}
 +                              sink={sink} divider={divider}
 .options method=gear reltol=1e-4
@@ -10,15 +10,17 @@ Ncore    in     out    en     lf_core_model
 
 .func ramp(t0) {min(max((time - t0)/1u, 0), 1)}
 .param tstart = 100u
-.param atone  = {0.1/3.606}
+.param atone  = {0.1/4.186}
 Bin      0      in     i = iin*(1 + atone*ramp(tstart)*(
 +                        sin(2*pi*1k*(time - tstart))
-+                      + sin(2*pi*3k*(time - tstart) + 5.3856)
-+                      + sin(2*pi*5k*(time - tstart) + 3.5904)
-+                      + sin(2*pi*7k*(time - tstart) + 0.8976)
-+                      + sin(2*pi*9k*(time - tstart) + 3.5904)
-+                      + sin(2*pi*11k*(time - tstart) + 5.3856)
-+                      + sin(2*pi*13k*(time - tstart))))
++                      + sin(2*pi*3k*(time - tstart) + 5.5851)
++                      + sin(2*pi*5k*(time - tstart) + 4.1888)
++                      + sin(2*pi*7k*(time - tstart) + 2.0944)
++                      + sin(2*pi*9k*(time - tstart) + 5.5851)
++                      + sin(2*pi*11k*(time - tstart) + 2.0944)
++                      + sin(2*pi*13k*(time - tstart) + 4.1888)
++                      + sin(2*pi*15k*(time - tstart) + 5.5851)
++                      + sin(2*pi*17k*(time - tstart))))
 
 .control
 save i(vout)

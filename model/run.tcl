@@ -84,7 +84,7 @@ proc cutoff {raw vector} {
     set t [dict get $data time]
     set x [dict get $data $vector]
     set tones {}
-    foreach freq {1000 3000 5000 7000 9000 11000 13000} {
+    foreach freq {1000 3000 5000 7000 9000 11000 13000 15000 17000} {
         lappend tones [list $freq $t $x 350e-6 1.35e-3]
     }
     return [figure::cutoff $tones]
