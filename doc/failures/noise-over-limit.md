@@ -10,4 +10,8 @@ The noise is white. At typical and 27 °C the shot noise of the loop 2 divider (
 
 ## Fix
 
-Not done. The circuits are unchanged, and the row stands in signoff/pending.
+Not done. The circuits are unchanged, and the row stands in signoff/pending. The last clean-clone sign-off gives 99.8 and 105.1 pA at typical, 105.7 and 111.2 pA at slow and 96.1 and 101.3 pA at fast, at 27 and 70 °C (extracted core).
+
+## Attempts
+
+No change of circuit has been made for this row yet, so none counts toward the three attempts. The sink of 1/50 µm tried for the cutoff spread (note on the 2·I0 sink) lowers its gm/ID from 10.2 to about 7 /V by hand estimate, but the noise bench was not run with it. Meeting the row needs degenerated sources and sinks, a 1:1 sink fed by two I0 units and a loop 2 with fewer noisy junctions, which rebuild lf_src, the sink and loop 2.

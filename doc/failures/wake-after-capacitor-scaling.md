@@ -31,3 +31,17 @@ None yet. The next steps are a longer gap between pre and iso in lf_seq, or a sm
 With the drawn core and C1's fixed part halved, the slow wake run is still outside its band at 250 us (`signoff sim signoff/lerlogfilter.toml wake --corner slow`, extracted core). A hand run of its run folder with the core nodes saved shows that the core is far from its operating point when the bias phase ends at 37 us: lift is at 0.316 V against 0.538 V settled, and n_c1 and n_c2 lie 100 and 130 mV below lift, where they settle 20 mV below it. The switched tops float with lift while iso is high, as intended. In the last 7 us of the bias phase n_c2 falls from 0.375 to 0.188 V. Qz's emitter s is then 40 mV above its settled value, so Q6 sinks about five times its settled I6 from n_c2, while cz, the gate of Mz, climbs only slowly with the rest of the core (0.81 V at 37 us, 1.05 V settled). When pre rises the followers drive the switched tops down to n_c1 and n_c2, 100 mV below lift, and the charge for that pulls lift down to 0.12 V, where it stays through the precharge. After iso falls lift has to climb 0.42 V with the whole capacitor bank on it, which takes until about 120 us, and the filter's own ringing at 6 kHz then decays past 250 us.
 
 So at the slow corner the precharge copies a state that is not the operating point, and the followers make it worse. The next steps are a faster start of loop 2 while bias_en is high, so that I6 does not overshoot while I4 is still small, and a bias phase that ends only once lift is near its operating point. The wake decks now run for 150 us longer, so that the slow corner gives a figure.
+
+## Attempts
+
+Each attempt below is a change of circuit. The wake row and its three cases stay in signoff/pending with the figures of the last clean-clone sign-off (wake 162.1, 251.0 and 158.8 µs at typical, slow and fast, extracted core).
+
+| Attempt | Change | Figure | Kept |
+|---|---|---|---|
+| 1 | Cz a quarter of its area (note on the quarter Cz) | wake 136.0, 203.6 and 152.7 µs (`signoff sim`, extracted core) | no, wake_iso_gain at slow rose to 1.0506 and the typical tones deck stopped |
+| 2 | two I0 units on the vbnc replica (note on the vbnc replica) | slow wake 175.5 µs against 180.1 µs (schematic core); the extracted core missed headroom (2.731 V) | no |
+| 3 | sink 1/50 µm and I4 mirror 1/40 µm (note on the 2·I0 sink) | wake 123.3 µs at typical (schematic), 179.1 µs on the extracted core | no |
+| 4 | C1's fixed part halved (note on the isolated state's ringing) | wake_iso_ripple 0.60% at slow, wake unchanged within a microsecond | yes |
+
+The waveforms of these runs show four causes: fixed capacitor parts small against the middle nodes' collector-substrate capacitance, loop 2 starting slowly, the precharge current pulling lift down, and follower offsets of 6.1 and 6.6 mV at three sigma. Each needs a change of the wake-up scheme rather than of a device size.
+
