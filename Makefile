@@ -8,6 +8,7 @@ CONFIG := signoff/lerlogfilter.toml
 
 all: netlists layout channel
 
+include mk/flow.mk
 include mk/logic.mk
 include mk/meas.mk
 include mk/crossings.mk

@@ -16,6 +16,18 @@ proc spice_name {name} {
     return [string trimright $name _]
 }
 
+# A netlist read with the kit's cells as blackboxes lists only the connected
+# pins of an instance, so the others take the direction of the blackbox.
+proc cell_pin_direction {design info type pin} {
+    if {[dict exists $info port_directions $pin]} {
+        return [dict get $info port_directions $pin]
+    }
+    if {[dict exists $design modules $type ports $pin direction]} {
+        return [dict get $design modules $type ports $pin direction]
+    }
+    return ""
+}
+
 if {[llength $argv] ni {4 6}} {
     fail "usage: netlist2spice.tcl NETLIST.json TOP CELLS.spice OUT.spice \[POWER GROUND\]"
 }
@@ -93,7 +105,7 @@ dict for {cell info} [dict get $module cells] {
             VSS { lappend nodes $ground; continue }
         }
         if {![dict exists $connections $pin]} {
-            if {[dict get $info port_directions $pin] ne "output"} {
+            if {[cell_pin_direction $design $info $type $pin] ne "output"} {
                 fail "input $pin of $cell ($type) is not connected"
             }
             lappend nodes [spice_name nc_${count}_$pin]

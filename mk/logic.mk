@@ -24,7 +24,13 @@ build/lf_seq.json build/lf_seq.v &: rtl/lf_seq.sv rtl/synth.tcl
 # Simulation views of lf_seq
 # ----------------------------------------------------------------------------
 
-build/lf_seq_cells.spice: build/lf_seq.json flow/netlist2spice.tcl
+# The cells view is the routed netlist (mk/flow.mk), so the transistor
+# benches see the flow's buffers, clock tree and hold cells. The cosim and
+# ready views stay on the synthesised netlist.
+build/lf_seq_routed.json: $(FLOW_FINAL) build/lf_seq.v flow/routed2json.tcl
+	yosys -q -l build/lf_seq_routed.log -c flow/routed2json.tcl
+
+build/lf_seq_cells.spice: build/lf_seq_routed.json flow/netlist2spice.tcl
 	tclsh flow/netlist2spice.tcl $< lf_seq $(LOGIC_CELL_SPICE) $@ vdd_s vss
 
 # signoff copies the image named under $$ROOT into each run folder.

@@ -81,7 +81,7 @@ The main figures are listed in the following table.
 
 The wake-up, its three cases and the noise miss at every corner, the mismatch rows miss at some corners, and the input path misses at slow; the reasons are in signoff/pending and in doc/failures/.
 
-The sequencer views are used as listed in the following table. All three are written by the Makefile from the one Yosys netlist.
+The sequencer views are used as listed in the following table. The cells view is written from the routed netlist of the stock ORFS flow (`make flow`), and the cosim and ready views from the Yosys netlist that the flow starts from.
 
 | View | File | Benches |
 |---|---|---|
@@ -108,11 +108,12 @@ The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tec
 
 ## 4 Use
 
-Two commands build and check everything on a fresh machine, and a third runs the crossings outside CI.
+Two commands build and check everything on a fresh machine, and the others are run by hand.
 
 | Command | Action |
 |---|---|
 | `make` | synthesises the sequencer, writes its cells, cosim and ready views into build/, draws lf_core into build/lf_core.gds and runs the channel bench at the typical corner |
+| `make flow` | places and routes the sequencer with the stock ORFS flow in build/orfs/; `tclsh flow/lf_seq_flow.tcl` then prints its routing violations and its worst setup and hold slack of the slow and fast corners |
 | `make test` | runs the Tcl measurement tests, the sequencer's RTL test, `signoff run signoff/lf_core.toml` and `signoff run signoff/lerlogfilter.toml` |
 | `make -j2 crossings` | runs the block decks of benches/blocks/ at the specification's corners and at the crossings of flow/crossings.toml, outside CI; `make crossings-seqblock` and `make crossings-tones` run those sign-off benches at the crossings named in CROSSING_CORNERS |
 
