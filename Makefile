@@ -11,6 +11,7 @@ all: netlists layout channel
 include mk/logic.mk
 include mk/meas.mk
 include mk/crossings.mk
+include mk/plots.mk
 
 netlists: $(LOGIC_VIEWS)
 
