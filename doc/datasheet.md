@@ -186,7 +186,7 @@ The Verilog-A model model/lf_filter.va implements the state equations of the cor
 
 The command bench `model` takes every parameter from block runs at the corner. I0 comes from lf_bias and lf_src (the i0_d copy), the node capacitances from lf_core in power-down with its switches closed, cpar and nf·UT from one 64-instance npn13G2 array at I0, and the sink and divider ratios from the DC operating point of lf_in, lf_core and lf_out on bench copies of that I0. The bench then runs the model and the enabled channel (ready view) with the multitone of the tones bench and compares their −3 dB frequencies.
 
-The figures of hand runs of that bench (`signoff sim` on a scratch copy of the configuration, with lf_core from its extracted layout and this netlist) are listed in the following table. The channel column comes from the model bench's own run of the enabled channel, not from the tones bench.
+The figures of hand runs of that bench (`signoff sim` on a scratch copy of the configuration, with lf_core from its extracted layout and this netlist) are listed in the following table. The model column comes from the model, and the channel column from the schematic with lf_core from its extracted layout, in the model bench's own run of the enabled channel and not in the tones bench. The error is the model's distance from the channel, over the channel's figure.
 
 | Corner  | I0 (nA) | C1 (pF) | C2 (pF) | Cpar (pF) | nf·UT (mV) | sink  | divider | Model (kHz) | Channel (kHz) | Error |
 |---------|--------:|--------:|--------:|----------:|-----------:|------:|--------:|------------:|--------------:|------:|
