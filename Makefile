@@ -13,6 +13,7 @@ include mk/logic.mk
 include mk/meas.mk
 include mk/crossings.mk
 include mk/model.mk
+include mk/plots.mk
 
 netlists: $(LOGIC_VIEWS)
 
