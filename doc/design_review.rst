@@ -151,6 +151,23 @@ The first cut's netlists were read and its whole channel was run with the sequen
      - boost has its own shifter and port on lf_bias and lf_in, low in the ready view.
      - supply bench, row supply_boost_off
 
+The review of the measured design raised one finding on the model, given in the following table. Its second half, the sizing of the fixed capacitor parts, belongs to the wake-up and is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 35
+     - A model fed I0, C1, C2 and a base-emitter parasitic reads about 15% above the transistors' cutoff.
+     - blocks model_f3db
+     - The model takes the node capacitances of n_c1 and n_c2 from a block run of the powered-down core, and the sink and divider ratios from the DC operating point of lf_in, lf_core and lf_out on the corner's I0. The ratios, not the capacitance, carry most of the gap (doc/failures/model-cutoff-gap.md).
+     - model_f3db row at every corner (model bench)
+
 3 Earlier wake-up cases
 -----------------------
 
