@@ -2,7 +2,7 @@
 # bench.tcl    Verilog-A model against the transistors
 # ============================================================================
 
-set bench model
+set tool model
 source [file join [pwd] model run.tcl]
 need_signoff
 

@@ -2,7 +2,7 @@
 # dynrange.tcl    dynamic range from the model and the transistors
 # ============================================================================
 
-set bench dynrange
+set tool dynrange
 source [file join [pwd] model run.tcl]
 need_signoff
 

@@ -7,11 +7,7 @@ source [file join $root meas raw.tcl]
 source [file join $root meas signal.tcl]
 source [file join $root meas figures.tcl]
 source [file join $root meas model.tcl]
-
-proc fail {message} {
-    puts stderr "$::bench: $message"
-    exit 1
-}
+source [file join $root flow text.tcl]
 
 proc need_signoff {} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD_D} {
@@ -20,19 +16,6 @@ proc need_signoff {} {
         }
     }
     set ::folder $::env(SIGNOFF_DIR)
-}
-
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 # sweeps.tcl    THD sweeps of the model, outside CI
 # ============================================================================
 
-set bench sweeps
+set tool sweeps
 source [file join [pwd] model run.tcl]
 
 set amplitudes  {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0.9 0.95 1.0 1.025 1.05 1.1 1.2}
