@@ -1,8 +1,10 @@
 * model bench: core currents, node capacitances and one junction array
 * The enabled core runs on bench copies of the measured I0 (parameter i0),
-* with lf_in and lf_out around it, and gives the operating currents. A second
-* core in power-down, its switches closed, gives the capacitance of n_c1 and
-* n_c2 to the clamped lifted node. The array is 64 npn13G2 instances at I0.
+* with lf_in and lf_out around it, and gives the operating currents. Two
+* cores in power-down, their switches closed, give the capacitance of n_c1
+* and of n_c2 to the clamped lifted node. The array is 64 npn13G2 instances
+* at I0. Every AC source sits in a circuit of its own, so one .ac run, with
+* the operating point it keeps, gives every figure.
 
 .subckt model_j8 c b e vss
 XQ1      c b e vss npn13G2 Nx=1 selft=0
@@ -51,9 +53,10 @@ Vout     iout   0      0.55
 * ----------------------------------------------------------------------------
 * Core in power-down
 * ----------------------------------------------------------------------------
-Vc1      p_c1   0      0 ac 0
-Vc2      p_c2   0      0 ac 0
-Xoff     vdd 0 0 0 0 0 0 0 0 0 vdd 0 vdd p_c1 p_c2 t_c1 t_c2 lf_core
+Vc1      p_c1   0      0 ac 1
+Xoff1    vdd 0 0 0 0 0 0 0 0 0 vdd 0 vdd p_c1 0 t1_c1 t1_c2 lf_core
+Vc2      p_c2   0      0 ac 1
+Xoff2    vdd 0 0 0 0 0 0 0 0 0 vdd 0 vdd 0 p_c2 t2_c1 t2_c2 lf_core
 
 * ----------------------------------------------------------------------------
 * Junction array
@@ -63,12 +66,24 @@ Xoff     vdd 0 0 0 0 0 0 0 0 0 vdd 0 vdd p_c1 p_c2 t_c1 t_c2 lf_core
 Ij       0      jd     {i0}
 Xjd      jd     jd     0      0 model_j64
 Bb       jb_dc  0      v = v(jd)
-Vb       jb     jb_dc  0 ac 0
+Vb       jb     jb_dc  0 ac 1
 Vjc      jc     0      1
 Xja      jc     jb     0      0 model_j64
 
+.options keepopinfo
+
 .control
-op
+ac lin 1 10k 10k
+let c1 = -imag(i(vc1))/(2*pi*10k)
+let c2 = -imag(i(vc2))/(2*pi*10k)
+let gm = -real(i(vjc))
+let cpar = -imag(i(vb))/(2*pi*10k)
+echo "c1 = $&c1"
+echo "c2 = $&c2"
+echo "gm = $&gm"
+echo "cpar = $&cpar"
+
+setplot op1
 let iin = i(vcin)
 let iout = -i(vcout)
 let vc1 = v(n_c1)
@@ -79,21 +94,4 @@ echo "core_out = $&iout"
 echo "v_c1 = $&vc1"
 echo "v_c2 = $&vc2"
 echo "junction_i = $&ij"
-
-alter vc1 ac = 1
-alter vb ac = 1
-ac lin 1 10k 10k
-let c1 = -imag(i(vc1))/(2*pi*10k)
-let gm = -real(i(vjc))
-let cpar = -imag(i(vb))/(2*pi*10k)
-echo "c1 = $&c1"
-echo "gm = $&gm"
-echo "cpar = $&cpar"
-
-alter vc1 ac = 0
-alter vb ac = 0
-alter vc2 ac = 1
-ac lin 1 10k 10k
-let c2 = -imag(i(vc2))/(2*pi*10k)
-echo "c2 = $&c2"
 .endc

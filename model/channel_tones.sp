@@ -5,9 +5,10 @@
 
 * The channel starts from the enabled operating point of the ready view, as
 * in the noise and floquet benches, and takes a multitone at 10% of the
-* load's IA from 100 us on. It has the tones bench's form with nine tones up
-* to 17 kHz, so that a cutoff well above the fast corner's is still found.
-* The Schroeder phases of nine tones give a unit sum that peaks at 4.186.
+* load's IA from the start, read from 250 us on. It has the tones bench's
+* form with nine tones up to 17 kHz, so that a cutoff well above the fast
+* corner's is still found. The Schroeder phases of nine tones give a unit
+* sum that peaks at 4.186.
 .param nodeset_temp = 27
 .param vdd_step = {vdd - 3.3} temp_step = {nodeset_temp - 27}
 
@@ -31,7 +32,7 @@ Vprobe   ia_probe 0    1.5
 
 .func ia() {abs(i(vprobe))}
 .func ramp(t0) {min(max((time - t0)/1u, 0), 1)}
-.param tstart = 100u
+.param tstart = 0
 .param atone  = {0.1/4.186}
 Bin      0      iin    i = atone*ia()*ramp(tstart)*(
 +                        sin(2*pi*1k*(time - tstart))
@@ -52,7 +53,7 @@ reset
 optran 1 1 0 0 10u 0
 set xtrtol=7
 save i(vread) i(vprobe)
-tran 2u 1.35m 0 2u
+tran 2u 1.25m 0 2u
 write tones.raw i(vread)
 rusage totiter traniter tranpoints
 .endc

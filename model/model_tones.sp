@@ -9,7 +9,7 @@ Vout     out    0      0
 Ncore    in     out    en     lf_core_model
 
 .func ramp(t0) {min(max((time - t0)/1u, 0), 1)}
-.param tstart = 100u
+.param tstart = 0
 .param atone  = {0.1/4.186}
 Bin      0      in     i = iin*(1 + atone*ramp(tstart)*(
 +                        sin(2*pi*1k*(time - tstart))
@@ -24,6 +24,6 @@ Bin      0      in     i = iin*(1 + atone*ramp(tstart)*(
 
 .control
 save i(vout)
-tran 2u 1.35m 0 2u
+tran 2u 1.25m 0 2u
 write model_tones.raw i(vout)
 .endc

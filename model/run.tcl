@@ -62,13 +62,14 @@ proc run_text {name text} {
     return [read_text $log]
 }
 
+# The tones start with the run and are read over 1 ms from 250 us.
 proc cutoff {raw vector} {
     set data [raw::read $raw [list time $vector]]
     set t [dict get $data time]
     set x [dict get $data $vector]
     set tones {}
     foreach freq {1000 3000 5000 7000 9000 11000 13000 15000 17000} {
-        lappend tones [list $freq $t $x 350e-6 1.35e-3]
+        lappend tones [list $freq $t $x 250e-6 1.25e-3]
     }
     return [figure::cutoff $tones]
 }
