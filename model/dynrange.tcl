@@ -15,7 +15,7 @@ if {[catch {
     set sweep [model_thd thd $parameters $modulations 1e3]
     set largest [model::limit $sweep -40.0]
 
-    set noise [model::figures [run_deck noise benches/noise.sp {}] {in_rms_pa}]
+    set noise [model::figures [run_deck noise model/channel_noise.sp {}] {in_rms_pa}]
     set noise_pa [dict get $noise in_rms_pa]
     if {$noise_pa <= 0.0} {
         error "input noise of $noise_pa pA"

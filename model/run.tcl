@@ -43,7 +43,7 @@ proc run_deck {name body parameters} {
         append text "\n"
     }
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+((circuits|build|benches)/\S+)$} $line -> path]} {
+        if {[regexp {^\.include\s+((circuits|build|benches|model)/\S+)$} $line -> path]} {
             set line ".include [file join $root $path]"
         }
         append text "$line\n"

@@ -27,9 +27,10 @@ The blocks are listed in the following table.
 | lf_pre | circuits/lf_pre.spice | precharge followers for the switched capacitors |
 | lf_lshift | circuits/lf_lshift.spice | non-latching level shifters from vdd_s to vdd, one with an enable for pre and iso |
 | lf_dsw | circuits/lf_dsw.spice | sequencer supply switch with runt filter, vdd_s discharge and rst_b release |
-| lf_seq | rtl/lf_seq.sv | wake-up sequencer on vdd_s, synthesised onto the kit's cells |
+| lf_seq | rtl/lf_seq.sv | wake-up sequencer on vdd_s, synthesised onto the kit's cells and routed with the stock ORFS flow |
+| model | model/lf_filter.va | Verilog-A model of the core's state equations, compiled with OpenVAF |
 
-The loop and capacitor equations of the core, and their reduction to Frey's differential equation, are derived in doc/core.md. The findings of the design review and the cases that cover them are in doc/design_review.rst, and design failures met on the way are in doc/failures/.
+The macro's datasheet is doc/datasheet.md. The loop and capacitor equations of the core, and their reduction to Frey's differential equation, are derived in doc/core.md. The findings of the design review and the cases that cover them are in doc/design_review.rst, and design failures met on the way are in doc/failures/.
 
 ## 2 Pins
 
@@ -48,7 +49,7 @@ The macro pins are listed in the following table.
 
 ## 3 Results
 
-Every figure below comes from a simulation of the schematics with lf_core from its extracted layout (build/lf_core_extracted.spice, written by `make layout`). Unless the run column says otherwise, it comes from the clean-clone `.ci/run` of this netlist, which ends in `signoff run signoff/lerlogfilter.toml`; `sim BENCH` stands for `signoff sim signoff/lerlogfilter.toml BENCH --samples 0`, and the block decks in benches/blocks/ are hand-run on the schematic. The layout of lf_core and its own sign-off are in the lf_core layout datasheet. The sign-off ends in SIGNOFF OPEN, and every row that is missed stands in signoff/pending with its reason.
+The datasheet (doc/datasheet.md) gives every figure with its conditions and limit. Every transistor figure below comes from a simulation of the schematics with lf_core from its extracted layout (build/lf_core_extracted.spice, written by `make layout`), and the model's figures from the Verilog-A model with parameters from block runs of the same netlist. Unless the run column says otherwise, each comes from the clean-clone `.ci/run` of this netlist, which ends in `signoff run signoff/lerlogfilter.toml`. The block decks in benches/blocks/ are hand-run on the schematic. The layout of lf_core and its own sign-off are in the lf_core layout datasheet. The sign-off ends in SIGNOFF OPEN, and every row that is missed stands in signoff/pending with its reason.
 
 The main figures are listed in the following table.
 
@@ -57,8 +58,8 @@ The main figures are listed in the following table.
 | channel rejection, 1 kHz over 32 kHz | 18.6 dB | 20.1 dB | 16.7 dB | signoff run |
 | -3 dB frequency, 10% multitone | 7.85 kHz | 6.13 kHz | 10.04 kHz | signoff run |
 | -3 dB frequency under mismatch, ten samples | 6.90 to 9.23 kHz | 5.27 to 7.42 kHz | 8.98 to 11.43 kHz | signoff run |
-| DC current gain | 0.18 dB | 0.44 dB | 0.05 dB | signoff run |
-| DC current gain under mismatch, ten samples | -0.82 to 1.34 dB | -0.59 to 1.63 dB | -0.87 to 1.11 dB | signoff run |
+| DC current gain | 0.17 dB | 0.35 dB | 0.08 dB | signoff run |
+| DC current gain under mismatch, ten samples | -0.82 to 1.31 dB | -0.68 to 1.58 dB | -0.85 to 1.13 dB | signoff run |
 | THD, 1 kHz at 80% | -41.9 dBc | -40.6 dBc | -42.7 dBc | signoff run |
 | wake-up settling, 0.5·I0 input | 162.1 µs | 251.0 µs | 158.8 µs | signoff run |
 | input path at the end of the bias phase, over its final value | 1.009 | 0.818 | 1.015 | signoff run |
@@ -75,11 +76,15 @@ The main figures are listed in the following table.
 | power-down current, clk running and vdd_d at 0 V, 70 °C | | | 4.63 and 4.08 nA | signoff run |
 | lowest supply keeping gain and I0 within 1%, 0 °C | | 2.651 V | | signoff run |
 | PTAT bias 50 µs after release or ramp, over a forced reference | 1.000 | 0.999 to 1.000 | 1.000 | signoff run |
-| vdd_s over vdd_d where rst_b crosses half of vdd_s; flops not in reset, shifter outputs in power-down, wrong phases | 0.998; 0, 0, 0 | 0.998; 0, 0, 0 | 0.997; 0, 0, 0 | signoff run |
+| vdd_s over vdd_d where rst_b crosses half of vdd_s; flops not in reset, shifter outputs in power-down, wrong phases | 0.999; 0, 0, 0 | 0.999; 0, 0, 0 | 0.998; 0, 0, 0 | signoff run |
+| model's -3 dB frequency against the enabled channel's | 7.88 against 8.01 kHz, 1.6% | 6.29 against 6.35 kHz, 0.9% | 10.02 against 10.15 kHz, 1.3% | signoff run (model bench) |
+| dynamic range: largest 1 kHz input at -40 dBc (model) over the input noise at the corner's temperature | 51.9 dB | 50.4 dB | 53.6 dB | signoff run (dynrange bench) |
+| sequencer bench around the model: failed checks; unknown outputs after reset | 0; 0 | | | signoff run (logic bench) |
+| sequencer routing violations; worst setup and hold slack of the slow and fast corners, 5% derate | 0; 98.96 and 0.12 ns | | | signoff run (flow bench) |
 | follower offset, three sigma, followers 1 and 2 | | 6.1 and 6.6 mV | | benches/blocks/pre.sp, 100 samples |
 | lf_in current error at the end of the bias phase | 0.15% | 0.04% | 0.07% | benches/blocks/input.sp |
 
-The wake-up, its three cases and the noise miss at every corner, the mismatch rows miss at some corners, and the input path misses at slow; the reasons are in signoff/pending and in doc/failures/.
+The wake-up, its three cases and the noise miss at every corner, the mismatch rows miss at some corners, and the input path misses at slow; the reasons and the attempts made are in signoff/pending and in doc/failures/. The dynamic range is a stretch row of the specification and gates nothing. The four planted faults of the sign-off (tests/faults/) are each caught: the start-up switch of lf_bias by the startup row, the loop 2 copy of lf_src by the model row, the Q7 emitter in the layout by LVS, and the precharge count of lf_seq by the logic bench. The model's THD against amplitude and frequency at the three corners is recorded in doc/model-sweeps.md, written by `make sweeps`.
 
 The sequencer views are used as listed in the following table. The cells view is written from the routed netlist of the stock ORFS flow (`make flow`), and the cosim and ready views from the Yosys netlist that the flow starts from.
 
@@ -93,16 +98,18 @@ The time of each run at the typical corner, one thread, is listed in the followi
 
 | Bench | Time (s) | Bench | Time (s) |
 |---|---|---|---|
-| wake | 111 | tones | 124 |
-| channel | 126 | dcgain | 97 |
-| thd | 124 | stress | 111 |
-| wake_iso | 47 | wake_vdd_first | 124 |
-| wake_pd_again | 164 | wake_vddd_first | 134 |
-| supply | 105 | headroom | 101 at slow, the only corner it runs at |
-| noise | 58 and 60, at 27 and 70 °C | floquet | 163 at typical, 40 at slow, 78 at fast |
-| loops | 42 | startup | 13 |
-| pdown | 74 at fast | seqblock | 193 |
-| ten mismatch samples of tones and dcgain at three corners | 6,410 in all, 107 a run | | |
+| wake | 103 | tones | 125 |
+| channel | 119 | dcgain | 116 |
+| thd | 121 | stress | 105 |
+| wake_iso | 55 | wake_vdd_first | 115 |
+| wake_pd_again | 158 | wake_vddd_first | 112 |
+| supply | 96 | headroom | 101 at slow, the only corner it runs at |
+| noise | 73 and 59, at 27 and 70 °C | floquet | 219 at typical, 38 at slow, 68 at fast |
+| loops | 40 | startup | 13 |
+| pdown | 64 at fast | seqblock | 233 |
+| model | 96 | dynrange | 111 |
+| logic | 3, at no corner | flow | 1 to read the reports, at no corner; the flow itself runs in `make` |
+| ten mismatch samples of tones and dcgain at three corners | 7,230 in all, 121 a run | | |
 
 The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2. The same decks at six crossings of process, passives, temperature and supply, with the tones and sequencer benches at some of them, are recorded in doc/crossings.md. No crossing misses a row.
 
@@ -112,9 +119,11 @@ Two commands build and check everything on a fresh machine, and the others are r
 
 | Command | Action |
 |---|---|
-| `make` | synthesises the sequencer, writes its cells, cosim and ready views into build/, draws lf_core into build/lf_core.gds and runs the channel bench at the typical corner |
+| `make` | synthesises and routes the sequencer, writes its cells, cosim and ready views into build/, compiles the model into build/lf_filter.osdi, draws lf_core into build/lf_core.gds and runs the channel bench at the typical corner |
 | `make flow` | places and routes the sequencer with the stock ORFS flow in build/orfs/; `tclsh flow/lf_seq_flow.tcl` then prints its routing violations and its worst setup and hold slack of the slow and fast corners |
 | `make test` | runs the Tcl measurement tests, the sequencer's RTL test, `signoff run signoff/lf_core.toml` and `signoff run signoff/lerlogfilter.toml` |
+| `make sweeps` | runs the dynrange bench at each corner for the model's parameters, then the model's THD against amplitude and frequency, and rewrites doc/model-sweeps.md, failed points included; outside CI |
+| `make plots` | redraws the datasheet's plots from runs of the tones and wake benches and from the sweeps, with gnuplot (Debian's gnuplot-nox); outside CI |
 | `make -j2 crossings` | runs the block decks of benches/blocks/ at the specification's corners and at the crossings of flow/crossings.toml, outside CI; `make crossings-seqblock` and `make crossings-tones` run those sign-off benches at the crossings named in CROSSING_CORNERS |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. The whole-channel benches at three corners and the 60 mismatch runs of tones and dcgain make a clean-clone `.ci/run` take 27.9 minutes of wall time and 194 CPU minutes on 8 cores with the drawn core, within the aim of 30 minutes. That run ended in SIGNOFF PASS for lf_core and SIGNOFF OPEN for lerlogfilter. `.ci/run` asks apt for Magic where it is missing; whether the distribution's package reads the kit's magicrc has not been tried. The other tools are ngspice, Magic, Yosys, Icarus Verilog and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. A clean-clone `.ci/run` of this netlist with an empty HOME took @WALL@ minutes of wall time and @CPU@ CPU minutes on 8 cores, and ended in SIGNOFF PASS for lf_core and SIGNOFF OPEN for lerlogfilter. `.ci/run` asks apt for Magic where it is missing; whether the distribution's package reads the kit's magicrc has not been tried. It stops with a message where OpenVAF, OpenROAD or KLayout is missing, because no package registry here serves them. The other tools are ngspice with its d_cosim module, Magic, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout, OpenVAF and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
