@@ -83,7 +83,7 @@ Every figure in section 5 comes from the clean-clone sign-off run of this netlis
 | Parameter                  | Conditions                                  | Typical    | Slow       | Fast       | Limit               | Result |
 |----------------------------|---------------------------------------------|-----------:|-----------:|-----------:|---------------------|--------|
 | −3 dB frequency            | multitone at 10% modulation                 | 7.85 kHz   | 6.13 kHz   | 10.04 kHz  | 6.0 to 10.5 kHz     | met    |
-| DC current gain            | staircase of ±0.4·IA                        | 0.18 dB    | 0.44 dB    | 0.05 dB    | −1 to 1 dB          | met    |
+| DC current gain            | steps of ±0.4·IA                            | 0.17 dB    | 0.35 dB    | 0.08 dB    | −1 to 1 dB          | met    |
 | THD                        | 1 kHz at 80% modulation                     | −41.9 dBc  | −40.6 dBc  | −42.7 dBc  | at most −40 dBc     | met    |
 | Channel rejection          | 1 kHz over 32 kHz at 40% each, from pd release | 18.6 dB | 20.1 dB    | 16.7 dB    | at least 15 dB      | met    |
 | Input-referred noise       | 100 Hz to 10 kHz, 27 °C                     | 99.8 pA    | 105.7 pA   | 96.1 pA    | at most 80 pA       | missed |
@@ -105,7 +105,7 @@ The supply currents, the device stress and the stability figures are listed in t
 | Least phase margin                     | every feedback loop, double injection        | 61.1°    | 60.5°   | 62.6°               | at least 45°      | met    |
 | PTAT bias 50 µs after release or ramp  | over a forced reference                      | 1.000    | 0.999 to 1.000 | 1.000        | 0.95 to 1.05      | met    |
 
-The enabled current is judged at typical and the power-down current at fast, as the specification sets them. The enabled current leaves out the static current of the sequencer's 54 kit cells in their idle state, because the supply bench runs the sequencer's cosim view. The lowest supply is judged at slow only. The loops bench opens each loop inside the bodies of lf_bias, lf_in, lf_core and lf_pre, so its lf_core is the schematic's, without wiring capacitance, and the phase margins come from the schematic alone.
+The enabled current is judged at typical and the power-down current at fast, as the specification sets them. The enabled current leaves out the static current of the sequencer's kit cells in their idle state, because the supply bench runs the sequencer's cosim view. The lowest supply is judged at slow only. The loops bench opens each loop inside the bodies of lf_bias, lf_in, lf_core and lf_pre, so its lf_core is the schematic's, without wiring capacitance, and the phase margins come from the schematic alone.
 
 ### 5.3 Mismatch
 
@@ -114,10 +114,24 @@ The spread under mismatch is listed in the following table. The whole-channel ro
 | Parameter                        | Typical          | Slow             | Fast              | Limit            | Result | Run |
 |----------------------------------|------------------|------------------|-------------------|------------------|--------|-----|
 | −3 dB frequency, ten samples     | 6.90 to 9.23 kHz | 5.27 to 7.42 kHz | 8.98 to 11.43 kHz | 6.0 to 10.5 kHz  | missed at slow and fast | sign-off run |
-| DC current gain, ten samples     | −0.82 to 1.34 dB | −0.59 to 1.63 dB | −0.87 to 1.11 dB  | −1 to 1 dB       | missed | sign-off run |
+| DC current gain, ten samples     | −0.82 to 1.31 dB | −0.68 to 1.58 dB | −0.85 to 1.13 dB  | −1 to 1 dB       | missed | sign-off run |
 | Follower offset, three sigma, followers 1 and 2 |   | 6.1 and 6.6 mV   |                   |                  |        | benches/blocks/pre.sp, 100 samples, schematic |
 
 The follower offset has no row of its own in the specification. The wake-up allows 0.6 mV for each follower, and section 9 counts the offset among the causes of the slow wake-up. The sources of the spread are separated in the lf_core datasheet, section 7. The 2·I0 sink at the C1 node and the arrays of loop 2 dominate it.
+
+### 5.4 Sequencer logic and flow
+
+The sequencer's own checks are listed in the following table. The logic bench runs the RTL of lf_seq through ngspice's d_cosim around the filter model, and checks the order and length of every phase, ready, the clock stopped once idle, and a pd asserted in each phase. The reset test runs the RTL and the cell netlist in Icarus from unknown flops. The flow places and routes lf_seq with the stock OpenROAD flow (52 cells before the flow, 75 routed) and reads the timing of the routed netlist at the slow and fast corners, one corner's Liberty at a time, with a 5% derate.
+
+| Parameter                                      | Figure    | Limit       | Result | Run |
+|------------------------------------------------|-----------|-------------|--------|-----|
+| Failed checks of the logic bench               | 0         | 0           | met    | sign-off run, logic bench |
+| Unknown outputs after reset                    | 0         | 0           | met    | sign-off run, logic bench |
+| Routing violations and unrouted nets           | 0         | 0           | met    | sign-off run, flow bench |
+| Worst setup slack, slow and fast               | 98.96 ns  | at least 0  | met    | sign-off run, flow bench |
+| Worst hold slack, slow and fast                | 0.12 ns   | at least 0  | met    | sign-off run, flow bench |
+
+The worst setup slack is that of the rst_b release, which the constraints bound to a tenth of the clock period. The cells view of lf_seq, which the pdown and seqblock benches simulate, is the routed netlist.
 
 ## 6 Power-down and wake-up
 
@@ -165,6 +179,12 @@ Figure 2 shows the output current after the release of pd with a 0.5·I0 DC inpu
 
 Figure 2. Wake-up at the three corners, from the schematic with lf_core from its extracted layout. Runs `signoff sim signoff/lerlogfilter.toml wake --corner CORNER --samples 0 --out build/plots/wake_CORNER` for typical, slow and fast, drawn by flow/plots.tcl through `make plots`. The settling times in the legend are those of the bench's own post-processing, and they equal the sign-off figures of section 6.
 
+Figure 4 shows the model's THD at 1 kHz against the modulation at the three corners. Below 95% the model's distortion comes only from the base-emitter parasitic and stays under −55 dBc. Above 100% the class-A input current turns negative for part of each period, and the THD rises steeply through −40 dBc at 101 to 102%.
+
+![THD against amplitude](thd_amplitude.png)
+
+Figure 4. THD at 1 kHz against modulation, from the Verilog-A model with the parameters of the dynrange bench's block runs at each corner (lf_core from its extracted layout). Run `make sweeps`, drawn by flow/plots.tcl from build/sweeps/thd_amplitude_CORNER.txt. The points are listed in the model sweeps record (doc/model-sweeps.md), with the THD against frequency at 80%.
+
 Figure 3 shows the layout of lf_core, which is drawn by layout/lf_core.tcl. The junction arrays of both loops are at the upper left, the MIM array of C1 and C2 with its dummy ring at the upper right, and the MOS devices at the bottom. The layout and its own sign-off are described in the lf_core layout datasheet.
 
 ![lf_core layout](lf_core.png)
@@ -184,33 +204,38 @@ The Verilog-A model model/lf_filter.va implements the state equations of the cor
 | sink      | sink current of the C1 node over 2·I0 |
 | divider   | product of loop 2 over 2·I0² |
 
-The command bench `model` takes every parameter from block runs at the corner. I0 comes from lf_bias and lf_src (the i0_d copy), the node capacitances from lf_core in power-down with its switches closed, cpar and nf·UT from one 64-instance npn13G2 array at I0, and the sink and divider ratios from the DC operating point of lf_in, lf_core and lf_out on bench copies of that I0. The bench then runs the model and the enabled channel (ready view) with the multitone of the tones bench and compares their −3 dB frequencies.
+The command bench `model` takes every parameter from block runs at the corner. I0 comes from lf_bias and lf_src (the i0_d copy), the node capacitances from two lf_core instances in power-down with their switches closed, cpar and nf·UT from one 64-instance npn13G2 array at I0, and the sink and divider ratios from the DC operating point of lf_in, lf_core and lf_out on bench copies of that I0. The bench then runs the model and the enabled analog channel (lf_bias, lf_src, lf_in, lf_core, lf_out and lf_pre, loaded by the next section) with a multitone of nine tones up to 17 kHz at 10% of IA, and compares their −3 dB frequencies.
 
-The figures of hand runs of that bench (`signoff sim` on a scratch copy of the configuration, with lf_core from its extracted layout and this netlist) are listed in the following table. The model column comes from the model, and the channel column from the schematic with lf_core from its extracted layout, in the model bench's own run of the enabled channel and not in the tones bench. The error is the model's distance from the channel, over the channel's figure.
+The figures of the model bench in the clean-clone sign-off run of this netlist are listed in the following table. The model column comes from the model, and the channel column from the schematic with lf_core from its extracted layout. The error is the model's distance from the channel, over the channel's figure.
 
-| Corner  | I0 (nA) | C1 (pF) | C2 (pF) | Cpar (pF) | nf·UT (mV) | sink  | divider | Model (kHz) | Channel (kHz) | Error |
-|---------|--------:|--------:|--------:|----------:|-----------:|------:|--------:|------------:|--------------:|------:|
-| typical |   50.11 |   8.772 |   32.94 |     0.278 |      26.64 | 1.026 |   1.017 |       7.881 |         8.013 | 1.65% |
-| slow    |   41.57 |   9.617 |   36.16 |     0.316 |      24.16 | 1.037 |   1.025 |       6.289 |         6.347 | 0.91% |
-| fast    |   63.46 |   7.928 |   29.73 |     0.241 |      30.65 | 1.016 |   1.012 |      10.017 |        10.152 | 1.32% |
+| Corner  | I0 (nA) | C1 (pF) | C2 (pF) | Cpar (pF) | nf·UT (mV) | sink  | divider | Model (kHz) | Channel (kHz) | Error | Limit     | Result |
+|---------|--------:|--------:|--------:|----------:|-----------:|------:|--------:|------------:|--------------:|------:|-----------|--------|
+| typical |   50.11 |   8.772 |   32.94 |     0.278 |      26.64 | 1.026 |   1.017 |       7.881 |         8.013 | 1.65% | at most 5% | met   |
+| slow    |   41.57 |   9.617 |   36.16 |     0.316 |      24.16 | 1.037 |   1.025 |       6.289 |         6.347 | 0.91% | at most 5% | met   |
+| fast    |   63.46 |   7.928 |   29.73 |     0.241 |      30.65 | 1.016 |   1.012 |      10.018 |        10.151 | 1.31% | at most 5% | met   |
 
-The specification allows 5%. At typical, hand runs of the model's .ac analysis with the MIM values alone and unit ratios give 9.04 kHz. The measured node capacitances take it to 8.80 kHz (−2.7%), and the measured sink and divider ratios to 8.06 kHz (−8.4%), because I6/I4 is 1.98 rather than 2, which lowers Q. Doubling both MIM capacitors on the transistors halves their cutoff to within 0.4%. The gap to I0/(2UT·√(C1·C2)) therefore comes from the operating currents that set ω0 and Q and not from parasitic capacitance.
+At typical, hand runs of the model's .ac analysis with the MIM values alone and unit ratios give 9.04 kHz. The measured node capacitances take it to 8.80 kHz (−2.7%), and the measured sink and divider ratios to 8.06 kHz (−8.4%), because I6/I4 is 1.98 rather than 2, which lowers Q. Doubling both MIM capacitors on the transistors halves their cutoff to within 0.4%. The gap to I0/(2UT·√(C1·C2)) therefore comes from the operating currents that set ω0 and Q and not from parasitic capacitance.
+
+The command bench `dynrange` takes the same block runs, sweeps the model's THD at 1 kHz from 50% to 120% modulation, finds the largest input at −40 dBc, and divides it by the input-referred noise of the enabled analog channel from a .noise analysis at the corner's temperature. Its figures are listed in the following table. The specification's stretch row asks for 55 dB. It is missed at every corner and gates nothing.
+
+| Corner  | Largest input at −40 dBc (model) | Input noise, 100 Hz to 10 kHz (schematic, extracted lf_core) | Dynamic range |
+|---------|---------------------------------:|---------------------------------:|--------------:|
+| typical | 101.7% of IA                     | 99.8 pA at 27 °C                 | 51.9 dB |
+| slow    | 101.4% of IA                     | 102.2 pA at 0 °C                 | 50.4 dB |
+| fast    | 101.9% of IA                     | 101.3 pA at 70 °C                | 53.6 dB |
+
+The dynamic range is set by the noise, not by the model's linearity. The transistors' THD at 80% (section 5.1) is 20 dB above the model's, so a dynamic range taken from the transistors would be smaller.
 
 ## 9 Open rows
 
-The sign-off ends in SIGNOFF OPEN. The rows that are missed or not yet built are listed in the following table with their reasons.
+The sign-off ends in SIGNOFF OPEN. The rows that are missed are listed in the following table with their reasons, and the attempts made on each are in its failure note.
 
 | Row | Status | Reason |
 |-----|--------|--------|
 | −3 dB frequency under mismatch | missed at slow and fast | The ten samples span 5.27 to 7.42 kHz at slow and 8.98 to 11.43 kHz at fast. The 2·I0 sink at the C1 node dominates the spread (lf_core datasheet, section 7, and the failure note on the cutoff spread from the 2·I0 sink). |
-| DC current gain under mismatch | missed | The ten samples reach 1.34, 1.63 and 1.11 dB at typical, slow and fast, and −0.82 to −0.87 dB at the low end. The sources are those of the cutoff spread. |
+| DC current gain under mismatch | missed | The ten samples reach 1.31, 1.58 and 1.13 dB at typical, slow and fast, and −0.68 to −0.85 dB at the low end. The sources are those of the cutoff spread. |
 | Input-referred noise | missed | 96 to 111 pA against 80 pA at every corner and both temperatures. The loop 2 divider, the 2·I0 sink and the I0 copies carry most of it. The changes that could meet the row are estimated in the input-referred noise datasheet, sections 3 and 4. |
 | Wake-up settling | missed | At slow the core is far from its operating point when the bias phase ends, and the precharge pulls the lifted node down. Loop 2 starts slowly at every corner. A Cz of a quarter of its size gave 136.0 µs at typical but broke two rows that were met. The follower offsets are 6.1 and 6.6 mV at three sigma against the 0.6 mV that the wake-up allows. |
 | Wake-up settling with either supply first, and with pd asserted again | missed | The same causes as the wake-up settling. |
 | Input path at the end of the bias phase | missed at slow | 0.818 at slow, where the core is still far from its operating point when the bias phase ends. |
-| Model against the transistors | not built | The Verilog-A model and its command bench are not yet part of the sign-off. Section 8 gives the figures of hand runs. |
-| Sequencer bench and reset test | not built as sign-off benches | The RTL smoke test of the sequencer runs in CI (`make test-rtl`) and checks for unknown outputs after reset. |
-| Routing violations and setup and hold slack of the sequencer | not built | The OpenROAD flow of the sequencer does not exist yet. |
-| Dynamic range | not built | The model's THD sweep over the transistors' noise estimate does not exist yet, so no dynamic range and no curve of THD against amplitude are given. `make plots` draws that curve into doc/thd_amplitude.png from the sweep's files (build/sweeps/thd_amplitude_CORNER.txt) and stops while they are missing. |
-| Planted faults | not built | Two circuit faults (one of which must move a model figure), one layout fault and one logic fault. |
 | Whole wake-up of the sequencer block | not run in the sign-off | The whole wake-up of lf_dsw, the kit cells and the shifters needs about an hour a corner and stopped on a NaN of the kit cells at 30.75 µs (failure note on the sequencer block bench stopping on a NaN). The sign-off's block bench judges the wake-up into the bias phase only. |

@@ -10,8 +10,8 @@ Not the node capacitance alone. With every MIM capacitor of the core doubled, th
 
 ## Fix
 
-The model takes two more parameters from the DC operating point of lf_in, lf_core and lf_out on bench copies of the corner's I0: the C1 node's sink over 2·I0 and loop 2's product over 2·I0². Its C1 and C2 are the capacitances of n_c1 and n_c2 measured in a block run of the powered-down core, wiring and junctions included. At typical the node capacitances lower the model's .ac cutoff from 9.04 to 8.80 kHz and the two ratios to 8.06 kHz. The model bench now compares the model with the enabled channel (ready view) rather than the core bench, and agrees within 1.7% at the three corners.
+The model takes two more parameters from the DC operating point of lf_in, lf_core and lf_out on bench copies of the corner's I0: the C1 node's sink over 2·I0 and loop 2's product over 2·I0². Its C1 and C2 are the capacitances of n_c1 and n_c2 measured in a block run of the powered-down core, wiring and junctions included. At typical the node capacitances lower the model's .ac cutoff from 9.04 to 8.80 kHz and the two ratios to 8.06 kHz. The model bench now compares the model with the enabled analog channel (model/channel.spice) rather than the core bench, and agrees within 1.7% at the three corners (clean-clone sign-off run).
 
 ## Planted fault beyond the multitone
 
-The planted lf_src fault (the loop 2 copy 68 µm long) raised the channel's cutoff at the fast corner above the 13 kHz of the tones bench's last tone, and the model bench stopped without a figure, which a fault check does not count as a catch. The model bench's own multitone therefore has nine tones up to 17 kHz. With it the fault reads 13.95 kHz against the model's 10.02 kHz, an error of 28% (`signoff sim signoff/lerlogfilter.toml model --corner fast` on a patched copy).
+The planted lf_src fault (the loop 2 copy 68 µm long) raised the channel's cutoff at the fast corner above the 13 kHz of the tones bench's last tone, and the model bench stopped without a figure, which a fault check does not count as a catch. The model bench's own multitone therefore has nine tones up to 17 kHz. With it the fault reads 11.29 kHz against the model's 7.88 kHz at typical, an error of 30% (`signoff sim signoff/lerlogfilter.toml model --corner typical` on a patched copy, enabled analog channel).
