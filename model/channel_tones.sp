@@ -35,4 +35,3 @@ tran 2u 1.25m 0 2u
 write tones.raw i(vread)
 rusage totiter traniter tranpoints
 .endc
-.end

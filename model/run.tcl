@@ -22,16 +22,19 @@ proc need_signoff {} {
 # Decks
 # ----------------------------------------------------------------------------
 # A deck is the body's title, the corner's header and netlist, the given
-# parameters and the body. Project paths in its includes are made absolute,
-# because ngspice runs in the run folder.
+# parameters and the body, whose placeholders map replaces. Project paths in
+# its includes are made absolute, because ngspice runs in the run folder.
+# Outside the sign-off a model-only deck has no header, so vdd_d is set here.
 
-proc run_deck {name body parameters} {
+proc run_deck {name body parameters {netlist 1} {map {}}} {
     global root
     set lines [split [read_text [file join $root $body]] "\n"]
     set text "[lindex $lines 0]\n"
     if {[info exists ::env(SIGNOFF_HEADER)]} {
         append text ".include $::env(SIGNOFF_HEADER)\n"
-        append text ".include $::env(SIGNOFF_NETLIST)\n"
+        if {$netlist} {
+            append text ".include $::env(SIGNOFF_NETLIST)\n"
+        }
     } else {
         append text ".param vdd_d = 1.2\n"
     }
@@ -46,7 +49,7 @@ proc run_deck {name body parameters} {
         if {[regexp {^\.include\s+((circuits|build|benches|model)/\S+)$} $line -> path]} {
             set line ".include [file join $root $path]"
         }
-        append text "$line\n"
+        append text "[string map $map $line]\n"
     }
     append text ".end\n"
     return [run_text $name $text]
@@ -128,7 +131,6 @@ proc show_parameters {parameters} {
 
 proc model_thd {name parameters modulations frequency} {
     global folder
-    set body [read_text [file join $::root model model_thd.sp]]
     set stop [expr {350e-6 + 5.0 / $frequency}]
     set runs ""
     foreach modulation $modulations {
@@ -139,19 +141,7 @@ proc model_thd {name parameters modulations frequency} {
         append runs "write ${name}_$tag.raw i(vout)\n"
     }
     set parameters [dict merge $parameters [dict create ftone $frequency]]
-    set text "[lindex [split $body "\n"] 0]\n"
-    if {[info exists ::env(SIGNOFF_HEADER)]} {
-        append text ".include $::env(SIGNOFF_HEADER)\n"
-    } else {
-        append text ".param vdd_d = 1.2\n"
-    }
-    append text ".param"
-    dict for {key value} $parameters {
-        append text " $key=[format %.10g $value]"
-    }
-    append text "\n[string map [list @RUNS@ $runs] [join [lrange [split $body "\n"] 1 end] "\n"]]"
-    append text ".end\n"
-    catch {run_text $name $text}
+    catch {run_deck $name model/model_thd.sp $parameters 0 [list @RUNS@ $runs]}
 
     set results {}
     foreach modulation $modulations {
