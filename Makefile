@@ -4,7 +4,7 @@
 
 CONFIG := signoff/lerlogfilter.toml
 
-.PHONY: all netlists layout channel test test-signoff signoff-core signoff-macro clean
+.PHONY: all netlists layout channel test test-signoff clean
 
 all: netlists model layout channel
 
@@ -55,15 +55,8 @@ channel: netlists model
 
 test: netlists model layout test-meas test-rtl test-signoff
 
-# The two configurations run side by side, each with its own output, so
-# that the core's short sign-off overlaps the macro's long one.
 test-signoff: netlists model layout
-	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-core signoff-macro
-
-signoff-core:
 	signoff run signoff/lf_core.toml
-
-signoff-macro:
 	signoff run $(CONFIG)
 
 clean:
