@@ -98,18 +98,18 @@ The time of each run at the typical corner, one thread, is listed in the followi
 
 | Bench | Time (s) | Bench | Time (s) |
 |---|---|---|---|
-| wake | 103 | tones | 125 |
-| channel | 119 | dcgain | 116 |
-| thd | 121 | stress | 105 |
-| wake_iso | 55 | wake_vdd_first | 115 |
-| wake_pd_again | 158 | wake_vddd_first | 112 |
-| supply | 96 | headroom | 101 at slow, the only corner it runs at |
-| noise | 73 and 59, at 27 and 70 °C | floquet | 219 at typical, 38 at slow, 68 at fast |
-| loops | 40 | startup | 13 |
-| pdown | 64 at fast | seqblock | 233 |
-| model | 96 | dynrange | 111 |
+| wake | 109 | tones | 127 |
+| channel | 122 | dcgain | 105 |
+| thd | 136 | stress | 99 |
+| wake_iso | 48 | wake_vdd_first | 133 |
+| wake_pd_again | 158 | wake_vddd_first | 130 |
+| supply | 97 | headroom | 98 at slow, the only corner it runs at |
+| noise | 62 and 76, at 27 and 70 °C | floquet | 163 at typical, 57 at slow, 78 at fast |
+| loops | 42 | startup | 15 |
+| pdown | 64 at fast | seqblock | 248 |
+| model | 45 | dynrange | 36 |
 | logic | 3, at no corner | flow | 1 to read the reports, at no corner; the flow itself runs in `make` |
-| ten mismatch samples of tones and dcgain at three corners | 7,230 in all, 121 a run | | |
+| ten mismatch samples of tones and dcgain at three corners | 7,115 in all, 119 a run | | |
 
 The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2. The same decks at six crossings of process, passives, temperature and supply, with the tones and sequencer benches at some of them, are recorded in doc/crossings.md. No crossing misses a row.
 
@@ -126,4 +126,4 @@ Two commands build and check everything on a fresh machine, and the others are r
 | `make plots` | redraws the datasheet's plots from runs of the tones and wake benches and from the sweeps, with gnuplot (Debian's gnuplot-nox); outside CI |
 | `make -j2 crossings` | runs the block decks of benches/blocks/ at the specification's corners and at the crossings of flow/crossings.toml, outside CI; `make crossings-seqblock` and `make crossings-tones` run those sign-off benches at the crossings named in CROSSING_CORNERS |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. A clean-clone `.ci/run` of this netlist with an empty HOME took @WALL@ minutes of wall time and @CPU@ CPU minutes on 8 cores, and ended in SIGNOFF PASS for lf_core and SIGNOFF OPEN for lerlogfilter. `.ci/run` asks apt for Magic where it is missing; whether the distribution's package reads the kit's magicrc has not been tried. It stops with a message where OpenVAF, OpenROAD or KLayout is missing, because no package registry here serves them. The other tools are ngspice with its d_cosim module, Magic, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout, OpenVAF and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. A clean-clone `.ci/run` of this netlist with an empty HOME took 34.2 minutes of wall time and 220 CPU minutes on 8 cores, and ended in SIGNOFF PASS for lf_core and SIGNOFF OPEN for lerlogfilter. That misses the aim of 30 minutes and the cap of 200 CPU minutes, which keeps a run on a machine of 2 cores within 120 minutes. The causes and the savings made are in doc/failures/simulation-cost.md. `.ci/run` asks apt for Magic where it is missing; whether the distribution's package reads the kit's magicrc has not been tried. It stops with a message where OpenVAF, OpenROAD or KLayout is missing, because no package registry here serves them. The other tools are ngspice with its d_cosim module, Magic, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout, OpenVAF and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.

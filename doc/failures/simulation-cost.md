@@ -15,3 +15,9 @@ Partly done. The clock stops at its source after 68 cycles, the sequencer is the
 With the whole-channel runs at the slow corner now reaching their end, all but wake_vddd_first, `signoff run signoff/lerlogfilter.toml` took 54 minutes of wall time and 314 CPU minutes on 8 cores in a working tree while other runs shared the machine, and a clean-clone `.ci/run` took 38 minutes, against the aim of 30 minutes for the whole CI. The tones and dcgain benches, 33 runs each with their mismatch samples, took about 40 of those minutes.
 
 With the sign-off options at the default abstol of 1e-12 A in place of 1e-14 A, the clean-clone `.ci/run` of the netlist with the extracted core took 27.9 minutes of wall time and 194 CPU minutes on 8 cores, within the aim of 30 minutes. Measured as the time between the start and the end of each run's log while eight runs shared the machine, the whole-channel transients took 93 to 141 s each. Over the budget of 120 s were channel (126 to 127 s), tones at typical and fast (122 to 124 s), thd at typical (124 s), wake_vdd_first (124 to 138 s), wake_vddd_first (130 to 141 s), wake_pd_again (164 to 175 s), floquet at typical (163 s) and seqblock (172 to 193 s).
+
+## With the model, logic and flow benches
+
+The model, dynrange, logic and flow benches, the four planted faults, the routed cells view of the sequencer and the flow itself were added to CI. Three changes paid for part of them. The model and dynrange benches run the enabled analog channel without the sequencer, the shifters and lf_dsw (model/channel.spice), whose operating point takes about 10 s where the ready-view macro takes about 50 s, with the same cutoff and noise to four digits. Their block figures come from one .ac run, because every .ac or .op in ngspice solves its own operating point again. The dcgain deck reads two levels instead of three and stops at 550 µs instead of 700 µs, which saved little, because about 80% of every whole-channel run is the clocked wake-up (about 22 time points a clock cycle in a hand run of the slow dcgain deck). A clock from a B-source with smooth edges and no breakpoints cut the wake-up to 723 time points, but the solver then stepped over the clock edges, so the clock stays a PULSE source.
+
+Four clean-clone runs of `.ci/run` on the same machine took 206, 214, 230 and 220 CPU minutes and 33.5 to 34.2 minutes of wall time on 8 cores (the first overlapped a stray sign-off run, the third ran the two configurations side by side), against an aim of 30 minutes and a cap of 200 CPU minutes. The same tones runs took 3,730 s in one run and 4,526 s in another, so the CPU time of a whole run varies by about 10% with the machine's load. The cap is missed. The ready-view benches (noise, floquet) spend most of their time in gmin stepping. Nodesets of all 4,118 nodes of the converged point still ended in gmin stepping, with 2,114 iterations against 2,095 from the fitted nodesets (hand run of the noise deck at typical), so better nodesets do not shorten them. The remaining lever is fewer time points per clock cycle in the wake-up, which every whole-channel run and the 60 mismatch runs pay.
