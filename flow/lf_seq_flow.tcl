@@ -63,10 +63,8 @@ if {[info exists ::env(LF_SEQ_CORNER)]} {
 # Bench (inside tclsh)
 # ----------------------------------------------------------------------------
 
-proc fail {message} {
-    puts stderr "lf_seq_flow: $message"
-    exit 1
-}
+set tool lf_seq_flow
+source [file join [file dirname [info script]] text.tcl]
 
 foreach tool {make openroad} {
     if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }

@@ -132,11 +132,11 @@ proc show_parameters {parameters} {
 proc model_thd {name parameters modulations frequency} {
     global folder
     set stop [expr {350e-6 + 5.0 / $frequency}]
+    set step [format %.4g [expr {min(0.5e-6, 0.5e-3 / $frequency)}]]
     set runs ""
     foreach modulation $modulations {
         set tag [format %04d [expr {round($modulation * 1000)}]]
         append runs "alterparam modulation = $modulation\nreset\n"
-        set step [format %.4g [expr {min(0.5e-6, 0.5e-3 / $frequency)}]]
         append runs "tran $step $stop 0 $step\n"
         append runs "write ${name}_$tag.raw i(vout)\n"
     }
