@@ -66,8 +66,8 @@ if {[info exists ::env(LF_SEQ_CORNER)]} {
 set tool lf_seq_flow
 source [file join [file dirname [info script]] text.tcl]
 
-foreach tool {make openroad} {
-    if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
+foreach program {make openroad} {
+    if {[auto_execok $program] eq ""} { fail "$program is not installed" }
 }
 foreach variable {FLOW_HOME PDK_ROOT} {
     if {![info exists ::env($variable)]} { fail "$variable is not set" }
