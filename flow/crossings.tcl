@@ -303,6 +303,7 @@ set shown {
     seqblock   {vdds_at_reset_ratio flops_not_reset shifter_high_in_pd phase_errors
                 vdds_droop_pct reset_release_us cpu_user_s}
     tones      {f3db_khz cpu_user_s}
+    thd        {thd_db cpu_user_s}
 }
 
 proc table {} {

@@ -12,7 +12,7 @@ CROSSING_SPEC    := typical slow fast
 CROSSING_CORNERS ?= slow_cold_high fast_hot_low passive_slow passive_fast \
                     passive_slow_hot passive_fast_cold
 CROSSING_BENCHES := bias input core pre_switch lshift
-CROSSING_LONG    := seqblock tones
+CROSSING_LONG    := seqblock tones thd
 
 CROSSING_RUNS := $(foreach corner,$(CROSSING_SPEC) $(CROSSING_CORNERS), \
                    $(foreach bench,$(CROSSING_BENCHES), \
