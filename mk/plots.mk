@@ -14,7 +14,7 @@ WAKE_LOGS  := $(foreach corner,$(PLOT_CORNERS),build/plots/wake_$(corner).log)
 
 .PHONY: plots plots-gnuplot
 
-plots: doc/response.png doc/wake.png doc/thd_amplitude.png
+plots: doc/response.png doc/wake.png doc/thd_amplitude.png doc/lf_core.png
 
 plots-gnuplot:
 	@command -v gnuplot > /dev/null || { echo "plots.mk: gnuplot is missing;" \
@@ -53,3 +53,6 @@ doc/wake.png: $(WAKE_LOGS) $(PLOT_SOURCES) | plots-gnuplot
 # target does not run it, and stops naming the file that is missing.
 doc/thd_amplitude.png: $(wildcard build/sweeps/thd_amplitude_*.txt) $(PLOT_SOURCES) | plots-gnuplot
 	$(PLOT_TOOL) thd $@ $(THD_CORNERS)
+
+doc/lf_core.png: build/lf_core.gds flow/lf_core_png.py
+	klayout -zz -r flow/lf_core_png.py -rd gds=build/lf_core.gds -rd png=$@
