@@ -28,19 +28,22 @@ Bd       vdd      i0_d   i = i0()
 Bf       vdd      i0_f   i = i0()
 Bn       vdd      i0_n   i = i0()
 Bq       vdd      i0_q   i = i0()
+Bl       vdd      lift   i = 2*i0()
 Rd       vdd      i0_d   10g
 Rf       vdd      i0_f   10g
 Rn       vdd      i0_n   10g
 Rq       vdd      i0_q   10g
+Rl       vdd      lift   10g
 Cd       vdd      i0_d   50f
 Cf       vdd      i0_f   50f
 Cn       vdd      i0_n   50f
 Cq       vdd      i0_q   50f
+Cl       vdd      lift   50f
 
 * ----------------------------------------------------------------------------
 * Core and its next stage
 * ----------------------------------------------------------------------------
-Xcore    vdd 0 in core_out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lf_core
+Xcore    vdd 0 in core_out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lift lf_core
 Xout     vdd 0 core_out iout en en_b lf_out
 
 * The output mirror sinks into a regulated node, as the next section's

@@ -42,10 +42,10 @@ Risob    iso_b_s  iso_b  1k
 * in for their leaves, each loop node split into its driving and its driven
 * side.
 Xbias    vdd 0 en en_b boost vbp vbpc vbnc vbp_drive vbpc_drive lf_bias_body
-Xsrc     vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in iout i_reg lf_src
+Xsrc     vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in iout i_reg lift lf_src
 Xin      vdd 0 iin ia_in i_reg reg_gate core_in en en_b boost boost_b vbp lf_in_reg
 Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b
-+        n_c1 n_c2 c1_top c2_top cz cz_gate lf_core_body
++        n_c1 n_c2 c1_top c2_top lift cz cz_gate lf_core_body
 Xout     vdd 0 core_out iout en en_b lf_out
 Xctl     vdd 0 pre_b sw tail_b lf_pre_ctl
 Xf1      vdd 0 vbp sw tail_b n_c1 c1_top out1 fb1 lf_pre_follower

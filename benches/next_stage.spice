@@ -20,7 +20,7 @@ XQ8      c b e vss npn13G2 Nx=1 selft=0
 
 .subckt next_stage vdd vss in ia_probe
 Xbias    vdd vss vdd vss vss vbp vbpc vbnc lf_bias
-Xsrc     vdd vbp vbpc spare spare spare spare ia_in ia_probe i_reg lf_src
+Xsrc     vdd vbp vbpc spare spare spare spare ia_in ia_probe i_reg spare lf_src
 Xin      vdd vss in ia_in i_reg core_in vdd vss vss vdd vbp lf_in
 XQt      core_in core_in mid vss next_stage_j8
 XQb      mid    mid    lift   vss next_stage_j8

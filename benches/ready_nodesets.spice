@@ -9,7 +9,7 @@
 * includes this file where the channel's xdut and xload are, and defines
 * vdd_step = vdd - 3.3 and temp_step = run temperature - 27 first. The
 * core's inner nodes carry the flat names of its extracted netlist
-* (xcore.xbody_lift for the schematic's xcore.xbody.lift). vbnc's replica
+* (xcore.xbody_m1 for the schematic's xcore.xbody.m1). vbnc's replica
 * stack (nn1 to nn3) and the core's collectors take the converged point at
 * typical and 27 C with the junctions' temperature slope.
 
@@ -91,7 +91,7 @@
 .nodeset v(xdut.xcore.xbody_col)            = {1.560 - 0.0066*temp_step}
 .nodeset v(xdut.xcore.xbody_col4)           = {1.540 - 0.0066*temp_step}
 .nodeset v(xdut.xcore.xbody_colout)         = {1.538 - 0.0066*temp_step}
-.nodeset v(xdut.xcore.xbody_lift)           = {0.496 - 0.011*vdd_step - 0.0019*temp_step}
+.nodeset v(xdut.lift)                       = {0.496 - 0.011*vdd_step - 0.0019*temp_step}
 .nodeset v(xdut.xcore.xbody_m1)             = {0.973 - 0.022*vdd_step - 0.0039*temp_step}
 .nodeset v(xdut.xcore.xbody_m2)             = {0.978 - 0.024*vdd_step - 0.0040*temp_step}
 .nodeset v(xdut.xcore.xbody_m3)             = {0.980 - 0.025*vdd_step - 0.0040*temp_step}

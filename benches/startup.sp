@@ -17,7 +17,7 @@ Renb     en_b_src en_b   1k
 * reference run only: pull vbp down for 2 us to force conduction
 Ikick    vbp    0      pwl(0 0 {ten} 0 {ten+10n} {kick*1u} {ten+2u} {kick*1u} {ten+2.01u} 0)
 Xbias    vdd    0      en en_b 0 vbp vbpc vbnc lf_bias
-Xsrc     vdd    vbp    vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg lf_src
+Xsrc     vdd    vbp    vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg i_lift lf_src
 Vld      load   0      1.5
 Vp0      i0_d   load   0
 Vp1      i0_f   load   0
@@ -26,6 +26,7 @@ Vp3      i0_q   load   0
 Vp4      ia_in  load   0
 Vp5      ia_out load   0
 Vp6      i_reg  load   0
+Vp7      i_lift load   0
 
 .options method=gear reltol=1e-4
 .control

@@ -16,7 +16,7 @@ save xdut.xbias.xbody.c1 xdut.xbias.xbody.nd xdut.xbias.xbody.ng xdut.xbias.xbod
 save xdut.xbias.xbody.nq xdut.xbias.xbody.nr xdut.xbias.xbody.re xdut.xbias.xbody.vb
 save xdut.xbias.xbody.vbx xdut.xbias.xbody.x1 xdut.xbias.xbody.x2 xdut.xcore.xbody_col
 save xdut.xcore.xbody_col4 xdut.xcore.xbody_colout xdut.xcore.cz xdut.i0_d
-save xdut.i0_f xdut.i0_q xdut.core_in xdut.xcore.xbody_lift
+save xdut.i0_f xdut.i0_q xdut.core_in xdut.lift
 save xdut.xcore.xbody_m1 xdut.xcore.xbody_m2 xdut.xcore.xbody_m3 xdut.xcore.xbody_m4
 save xdut.xcore.xbody_m7 xdut.xcore.xbody_m8 xdut.n_c1 xdut.n_c2
 save xdut.xcore.xbody_p xdut.xcore.xbody_s
@@ -24,10 +24,10 @@ tran 4u 1.35m 0 4u
 
 * collector over emitter of every HBT array, core then bias
 let vce = vector(27)
-let vce[0] = vecmax(v(xdut.xcore.xbody_lift))
+let vce[0] = vecmax(v(xdut.lift))
 let d = v(xdut.core_in) - v(xdut.xcore.xbody_m1)
 let vce[1] = vecmax(d)
-let d = v(xdut.xcore.xbody_m1) - v(xdut.xcore.xbody_lift)
+let d = v(xdut.xcore.xbody_m1) - v(xdut.lift)
 let vce[2] = vecmax(d)
 let d = v(xdut.xcore.xbody_col) - v(xdut.xcore.xbody_m2)
 let vce[3] = vecmax(d)
@@ -47,7 +47,7 @@ let d = v(xdut.xcore.xbody_m7) - v(xdut.n_c1)
 let vce[10] = vecmax(d)
 let d = v(xdut.xcore.xbody_colout) - v(xdut.xcore.xbody_m8)
 let vce[11] = vecmax(d)
-let d = v(xdut.xcore.xbody_m8) - v(xdut.xcore.xbody_lift)
+let d = v(xdut.xcore.xbody_m8) - v(xdut.lift)
 let vce[12] = vecmax(d)
 let vce[13] = vecmax(v(xdut.xcore.xbody_p))
 let d = v(xdut.i0_q) - v(xdut.xcore.xbody_p)

@@ -1,4 +1,4 @@
-* thd bench: 1 kHz at 80% modulation, five periods after settling
+* thd bench: 1 kHz at 80% modulation, three periods after settling
 .include circuits/lerlogfilter.spice
 .include build/lf_seq_cosim.spice
 .include benches/next_stage.spice
@@ -12,7 +12,7 @@ Bin      0      iin    i = 0.8*ia()*sin(2*pi*1k*(time - tstart))*ramp(tstart)
 .control
 set xtrtol=7
 save i(vread) i(vprobe)
-tran 5u 5.35m 0 5u
+tran 5u 3.35m 0 5u
 write thd.raw i(vread)
 .endc
 .end

@@ -19,9 +19,9 @@ Vddn     vdd_n  0      {vdd}
 * Filter blocks, iso held high, boost and pre low
 * ----------------------------------------------------------------------------
 Xbias    vdd 0 vdd 0 0 vbp vbpc vbnc lf_bias
-Xsrc     vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in iout i_reg lf_src
+Xsrc     vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in iout i_reg lift lf_src
 Xin      vdd 0 iin ia_in i_reg core_in vdd 0 0 vdd vbp lf_in
-Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc vdd 0 vdd 0 n_c1 n_c2 c1_top c2_top lf_core
+Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc vdd 0 vdd 0 n_c1 n_c2 c1_top c2_top lift lf_core
 Xout     vdd 0 core_out iout vdd 0 lf_out
 Xpre     vdd 0 vbp vdd n_c1 n_c2 c1_top c2_top lf_pre
 XCx1     n_c1   0      cparasitic c={c1x}

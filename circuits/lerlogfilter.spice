@@ -20,13 +20,13 @@ Xlis     vdd vdd_s vss iso_d     en  iso     iso_b   lf_lshift_en
 * Bias
 * ----------------------------------------------------------------------------
 Xbias    vdd vss en en_b boost vbp vbpc vbnc lf_bias
-Xsrc     vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in iout i_reg lf_src
+Xsrc     vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in iout i_reg lift lf_src
 
 * ----------------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------------
 Xin      vdd vss iin ia_in i_reg core_in en en_b boost boost_b vbp lf_in
-Xcore    vdd vss core_in core_out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lf_core
+Xcore    vdd vss core_in core_out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lift lf_core
 Xout     vdd vss core_out iout en en_b lf_out
 Xpre     vdd vss vbp pre_b n_c1 n_c2 c1_top c2_top lf_pre
 .ends lerlogfilter

@@ -40,10 +40,10 @@ X2 c b e vss lf_core_j64
 * ----------------------------------------------------------------------------
 * Capacitor unit
 * ----------------------------------------------------------------------------
-* 36.35 um square MIM, 1.99 pF with its edge
+* 35.67 um square MIM, 1.91 pF with its edge
 
 .subckt lf_core_cu top bot
-XC1 top bot cap_cmim w=36.35u l=36.35u
+XC1 top bot cap_cmim w=35.67u l=35.67u
 .ends lf_core_cu
 
 * ----------------------------------------------------------------------------
@@ -53,10 +53,14 @@ XC1 top bot cap_cmim w=36.35u l=36.35u
 * bases, c1 C1 node, f Q7/Q8 bases, lift the lifted node. Compound devices
 * are a top (t) and a bottom (b) array sharing one current.
 
-.subckt lf_core_body vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top cz cz_gate
+.subckt lf_core_body vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lift cz cz_gate
 
 * lifted node, one junction above vss
-XQlift   lift   lift   vss    vss lf_core_j64
+* lf_src feeds 2 I0 into lift beside the loop currents. That cuts lift's
+* swing to about a third, and with it the capacitive currents of every node
+* that rides on it, which bent the 80% tone when hot. Twice the instances
+* keep lift at its old level.
+XQlift   lift   lift   vss    vss lf_core_j128
 
 * loop 1: Q1 Q2 Q3 Q4 Q7 Q8, each 2 x 64 instances at 0.8 nA
 XQ1t     in     in     m1     vss lf_core_j64
@@ -97,8 +101,10 @@ XMp4o    cz     p4     vdd    vdd sg13_hv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4
 * rang for 60 us (AC and wake_iso, extracted core). C1's fixed part is
 * therefore half of that ratio's value, which damps it to 1.31; C1 loses
 * 3% and the cutoff rises by about 1.5%.
-XC1fix   n_c1   lift   cap_cmim w=12.94u l=12.94u
-XC2fix   n_c2   lift   cap_cmim w=35.55u l=35.55u
+* Every size counts the capacitance of n_c1 and n_c2 to vss, which adds to
+* C1 and C2 in full because lift barely moves.
+XC1fix   n_c1   lift   cap_cmim w=12.7u l=12.7u
+XC2fix   n_c2   lift   cap_cmim w=34.89u l=34.89u
 XC1a     c1_top lift   lf_core_cu
 XC1b     c1_top lift   lf_core_cu
 XC1c     c1_top lift   lf_core_cu
@@ -158,6 +164,6 @@ XMu1     p4     en     vdd    vdd sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204
 * The body brings out both sides of the Mz loop at cz, Qz's collector and
 * Mz's gate. The leaf ties them, and the loops bench opens them.
 
-.subckt lf_core vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top
-Xbody    vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top cz cz lf_core_body
+.subckt lf_core vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lift
+Xbody    vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lift cz cz lf_core_body
 .ends lf_core

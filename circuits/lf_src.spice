@@ -2,7 +2,7 @@
 * lf_src.spice    cascoded PMOS current sources for the filter core
 * ============================================================================
 
-.subckt lf_src vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg
+.subckt lf_src vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg i_lift
 
 * ----------------------------------------------------------------------------
 * Unit copies
@@ -31,6 +31,14 @@ XCo      ia_out vbpc mo    vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u
 XMra     mra   vbp   vdd   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMrb     mrb   vbp   mra   vdd sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XCr      i_reg vbpc  mrb   vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ----------------------------------------------------------------------------
+* Lifted node bias
+* ----------------------------------------------------------------------------
+* 2 I0 from twice the unit's W/L at half its length. Its error and noise
+* drop out of every loop, so it needs no matching area on vbp.
+XMl      ml    vbp   vdd   vdd sg13_hv_pmos w=1.5u l=37.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCl      i_lift vbpc ml    vdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -142,7 +142,7 @@ array set junction {
     Q6     {n_c2   s      vss}
 }
 
-set loop1 {Q1t Q1b Q2t Q2b Q3t Q3b Q4t Q4b Q7t Q7b Q8t Q8b Qlift}
+set loop1 {Q1t Q1b Q2t Q2b Q3t Q3b Q4t Q4b Q7t Q7b Q8t Q8b Qlift Qlift}
 set loop2 {Qx Qy Qz Q6 Q6}
 set rows1 [concat $loop1 [lreverse $loop1]]
 set rows2 [concat $loop2 [lreverse $loop2]]
@@ -283,7 +283,7 @@ set cap_site {
     {d d     d     d     d     d     d}
 }
 array set cap_net {c1 c1_top c1fix n_c1 c2 c2_top c2fix n_c2}
-array set cap_size {c1 36.35 c2 36.35 d 36.35 i 36.35 c1fix 12.94 c2fix 35.55}
+array set cap_size {c1 35.67 c2 35.67 d 35.67 i 35.67 c1fix 12.7 c2fix 34.89}
 array set cap_column {c2_top -12.0 c1_top -4.0 n_c1 4.0 n_c2 12.0}
 set cap_x1 [expr {$cap_x0 + 7 * $cap_pitch}]
 set cap_y1 [expr {$cap_y0 + 7 * $cap_pitch}]
@@ -521,7 +521,7 @@ foreach net $band_nets {
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-set port_nets {vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top}
+set port_nets {vdd vss in out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lift}
 set index 1
 foreach net $port_nets {
     set x1 [lindex $span($net) 0]

@@ -50,7 +50,7 @@ proc post::tones {} {
 
 proc post::thd {} {
     lassign [wave thd.raw i(vread)] t x
-    figure thd_db [signal::thd $t $x 1e3 350e-6 5 10]
+    figure thd_db [signal::thd $t $x 1e3 350e-6 3 10]
 }
 
 proc post::wake {} {

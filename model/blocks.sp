@@ -38,6 +38,7 @@ Id       vdd    i0_d   {i0}
 If       vdd    i0_f   {i0}
 In       vdd    i0_n   {i0}
 Iq       vdd    i0_q   {i0}
+Il       vdd    lift   {2*i0}
 Iia      vdd    ia     {i0}
 Ireg     vdd    ireg   {i0/2}
 Iiao     vdd    iout   {i0}
@@ -46,7 +47,7 @@ Csrc     iin    0      1p
 Xin      vdd 0 iin ia ireg core_in vdd 0 0 vdd vdd lf_in
 Vcin     core_in cin   0
 Vcout    cout   core_out 0
-Xcore    vdd 0 cin cout i0_d i0_f i0_n i0_q vbnc vdd 0 0 vdd n_c1 n_c2 c1_top c2_top lf_core
+Xcore    vdd 0 cin cout i0_d i0_f i0_n i0_q vbnc vdd 0 0 vdd n_c1 n_c2 c1_top c2_top lift lf_core
 Xout     vdd 0 core_out iout vdd 0 lf_out
 Vout     iout   0      0.55
 
@@ -54,9 +55,9 @@ Vout     iout   0      0.55
 * Core in power-down
 * ----------------------------------------------------------------------------
 Vc1      p_c1   0      0 ac 1
-Xoff1    vdd 0 0 0 0 0 0 0 0 0 vdd 0 vdd p_c1 0 t1_c1 t1_c2 lf_core
+Xoff1    vdd 0 0 0 0 0 0 0 0 0 vdd 0 vdd p_c1 0 t1_c1 t1_c2 l1_lift lf_core
 Vc2      p_c2   0      0 ac 1
-Xoff2    vdd 0 0 0 0 0 0 0 0 0 vdd 0 vdd 0 p_c2 t2_c1 t2_c2 lf_core
+Xoff2    vdd 0 0 0 0 0 0 0 0 0 vdd 0 vdd 0 p_c2 t2_c1 t2_c2 l2_lift lf_core
 
 * ----------------------------------------------------------------------------
 * Junction array

@@ -24,9 +24,9 @@ Rlow3    iso    0      1k
 * Blocks
 * ----------------------------------------------------------------------------
 Xbias    vdd 0 en en_b boost vbp vbpc vbnc lf_bias
-Xsrc     vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in iout i_reg lf_src
+Xsrc     vdd vbp vbpc i0_d i0_f i0_n i0_q ia_in iout i_reg lift lf_src
 Xin      vdd 0 iin ia_in i_reg core_in en en_b boost boost_b vbp lf_in
-Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lf_core
+Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc en en_b iso iso_b n_c1 n_c2 c1_top c2_top lift lf_core
 Xout     vdd 0 core_out iout en en_b lf_out
 Xpre     vdd 0 vbp pre_b n_c1 n_c2 c1_top c2_top lf_pre
 

@@ -125,13 +125,13 @@ proc show_parameters {parameters} {
 # THD of the model
 # ----------------------------------------------------------------------------
 # One ngspice run takes a tone of each modulation at one frequency. Each
-# tone starts at 100 us and THD is taken over five periods from 350 us, as
+# tone starts at 100 us and THD is taken over three periods from 350 us, as
 # in the thd bench. Returns a list of {modulation thd_db}; a run that ngspice
 # could not finish gives an empty THD.
 
 proc model_thd {name parameters modulations frequency} {
     global folder
-    set stop [expr {350e-6 + 5.0 / $frequency}]
+    set stop [expr {350e-6 + 3.0 / $frequency}]
     set step [format %.4g [expr {min(0.5e-6, 0.5e-3 / $frequency)}]]
     set runs ""
     foreach modulation $modulations {
@@ -152,7 +152,7 @@ proc model_thd {name parameters modulations frequency} {
             catch {
                 set data [raw::read $raw {time i(vout)}]
                 set thd [signal::thd [dict get $data time] [dict get $data i(vout)] \
-                    $frequency 350e-6 5 10]
+                    $frequency 350e-6 3 10]
             }
         }
         lappend results [list $modulation $thd]

@@ -55,7 +55,7 @@ Rboost  boost_s  boost   1k
 * Device under test
 * ----------------------------------------------------------------------------
 Xbias   vddb 0 en en_b boost vbp vbpc vbnc lf_bias
-Xsrc    vdds vbp vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg lf_src
+Xsrc    vdds vbp vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg i_lift lf_src
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -71,6 +71,7 @@ Vq      i0_q    ld  0
 Vin     ia_in   ld  0
 Vout    ia_out  ld  0
 Vreg    i_reg   ld  0
+Vlift   i_lift  ld  0
 
 XLm1    lm1 vbp  vddl vddl sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XLm2    lm2 vbp  vddl vddl sg13_hv_pmos w=1.5u l=75u as=0.51p ad=0.51p ps=3.68u pd=3.68u

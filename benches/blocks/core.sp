@@ -23,6 +23,7 @@ Id       vdd    i0_d   {i0}
 If       vdd    i0_f   {i0}
 In       vdd    i0_n   {i0}
 Iq       vdd    i0_q   {i0}
+Il       vdd    lift   {2*i0}
 Iia      vdd    ia     {i0}
 Ireg     vdd    ireg   {i0/2}
 Iiao     vdd    iout   {i0}
@@ -33,7 +34,7 @@ Csrc     iin    0      1p
 Iin      0      iin    dc 0 ac 1 sin(0 {0.8*i0} 1k)
 
 Xin      vdd 0 iin ia ireg core_in vdd 0 0 vdd vdd lf_in
-Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc vdd 0 iso iso_b n_c1 n_c2 c1_top c2_top lf_core
+Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc vdd 0 iso iso_b n_c1 n_c2 c1_top c2_top lift lf_core
 Xout     vdd 0 core_out iout vdd 0 lf_out
 
 * load: a regulated input near 0.55 V

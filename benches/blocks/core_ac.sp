@@ -34,6 +34,7 @@ Id       vdd    i0_d   50n
 If       vdd    i0_f   50n
 In       vdd    i0_n   50n
 Iq       vdd    i0_q   50n
+Il       vdd    lift   100n
 Iia      vdd    ia     50n
 Ireg     vdd    ireg   25n
 Iiao     vdd    iout   50n
@@ -46,7 +47,7 @@ Csrc     iin    0      1p
 Iin      0      iin    dc 0 ac 1
 
 Xin      vdd 0 iin ia ireg core_in vdd 0 0 vdd vdd lf_in
-Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc vdd 0 iso iso_b n_c1 n_c2 c1_top c2_top lf_core
+Xcore    vdd 0 core_in core_out i0_d i0_f i0_n i0_q vbnc vdd 0 iso iso_b n_c1 n_c2 c1_top c2_top lift lf_core
 Xout     vdd 0 core_out iout vdd 0 lf_out
 
 * a regulated input near 0.55 V

@@ -59,7 +59,7 @@ Rbob     bo_b_s boost_b 1k
 * Device under test
 * ----------------------------------------------------------------------------
 Xbias    vddb 0 en en_b boost vbp vbpc vbnc lf_bias
-Xsrc     vdds vbp vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg lf_src
+Xsrc     vdds vbp vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg i_lift lf_src
 Xin      vddi 0 iin ia_in i_reg core_in en en_b boost boost_b vbp lf_in
 
 * ----------------------------------------------------------------------------
@@ -83,6 +83,7 @@ Vf       i0_f   ld     0
 Vn       i0_n   ld     0
 Vq       i0_q   ld     0
 Vo       ia_out ld     0
+Vl       i_lift ld     0
 
 * ----------------------------------------------------------------------------
 * Figures

@@ -29,7 +29,7 @@ lf_pre block bench: follower offset under mismatch at the slow corner
 * n_c1 0.560 V, n_c2 0.564 V, lift 0.553 V. pre_b comes low through 1 kOhm.
 Vdd      vdd    0      {vdd}
 Xbias    vdd    0      vdd 0 0 vbp vbpc vbnc lf_bias
-Xsrc     vdd    vbp    vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg lf_src
+Xsrc     vdd    vbp    vbpc i0_d i0_f i0_n i0_q ia_in ia_out i_reg i_lift lf_src
 Vld      ld     0      1.5
 Vp0      i0_d   ld     0
 Vp1      i0_f   ld     0
@@ -38,6 +38,7 @@ Vp3      i0_q   ld     0
 Vp4      ia_in  ld     0
 Vp5      ia_out ld     0
 Vp6      i_reg  ld     0
+Vp7      i_lift ld     0
 
 Vpb      pre_b_s 0     0
 Rpb      pre_b_s pre_b 1k

@@ -39,7 +39,7 @@ lf_pre block bench: precharge, turn-off and the charge left on the switched part
 * lf_core's size when iso falls.
 Vdd      vdd    0      {vdd}
 Xbias    vdd    0      vdd 0 0 vbp vbpc vbnc lf_bias
-Xsrc     vdd    vbp    vbpc ld ld ld ld ld ld ld lf_src
+Xsrc     vdd    vbp    vbpc ld ld ld ld ld ld ld ld lf_src
 Vld      ld     0      1.5
 
 Vpb      pre_b_s 0     pwl(0 {vdd} {tpre} {vdd} {tpre+10n} 0 {tend} 0 {tend+10n} {vdd})
