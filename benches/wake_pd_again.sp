@@ -11,7 +11,12 @@
 Rsrc     iin    0      100meg
 Bin      0      iin    i = 0.5*ia()
 
-.options klu
+* abstol is 1e-11 A in this deck. With the sign-off default of 1e-12 A
+* the typical and slow runs stopped when pd rose again (20.10 and 20.17 us),
+* on the convergence test of an HBT of lf_bias
+* (doc/failures/fast-corner-release-stop.md); with 1e-11 A the typical run
+* went past that point (hand run of its run folder, stopped at 25 us).
+.options klu abstol=1e-11
 .control
 set xtrtol=7
 save i(vread) i(vprobe) pd

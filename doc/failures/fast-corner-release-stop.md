@@ -34,4 +34,15 @@ With 2·I0 into the lifted node of lf_core, every whole-channel deck at the fast
 | abstol 1e-12 A, gmin 1e-15 S, cshunt 1e-18 F | the fast decks and fast_cold_low ran through; the model bench's sink and divider ratios moved and the model missed its row at slow (7.0%); the wake_vdd_first deck at typical stopped at 35.8 µs |
 | abstol 1e-12 A, cshunt 1e-16 F | the Floquet fit at fast found its difference under the floor in five of nine phases; the typical wake deck had not finished after 45 minutes; wake_vdd_first and wake_vddd_first at fast stopped at 94.2 µs |
 
-Hand runs of single stopped decks cut to 70 µs ran through with several other changes too (trapezoidal method, no KLU, abstol 1e-10 A), each of which stopped another deck in another run. The sign-off options hold abstol at 1e-12 A and add cshunt of 1e-18 F, 1 aF from each of a deck's nodes to ground, the set with which every deck of the sign-off ran through in the runs above. It is not a cure: which run stops still moves with small changes of the netlist and of the options.
+Hand runs of single stopped decks cut to 70 µs ran through with several other changes too (trapezoidal method, no KLU, abstol 1e-10 A), each of which stopped another deck in another run.
+
+With abstol at 1e-12 A and cshunt at 1e-18 F, the sign-off options, `signoff run signoff/lerlogfilter.toml` ran every deck of a met row to its end. Three kinds of run still stopped, listed in the following table with what was done.
+
+| Run | Stop | Change |
+|---|---|---|
+| thd at fast_cold_low (ff, bcs, 0 °C, 2.7 V), crossings | 37.29 µs, when pre rose | the thd deck's truncation tolerance from 7 to 4: it ran through, and then the run at fast_hot_low (70 °C, 2.7 V) stopped at the reset release, 2.681 µs. With 1, 2, 3, 5 and 7 that run went past 6 µs (hand runs of its folder). The deck now uses 2, with which both ran through and every crossing of the corner crossings datasheet, section 8, gave a figure. At fast_cold_low 1, 2 and 4 gave −46.621, −46.621 and −46.620 dBc. |
+| wake_pd_again at typical and slow, sign-off | 20.10 and 20.17 µs, when pd rose again | abstol 1e-11 A in that deck, as in wake_vdd_first and supply. All three corners then ran through; at fast, which ran with both, the settling was 140.21 µs with either. |
+| tones and dcgain, mismatch sample 1 at typical, sign-off | 2.03 µs, the pd release, on node vbpc | none. A hand run of the tones folder cut to 6 µs went past the stop with abstol 1e-11 A, with cshunt 1e-17 F and without cshunt, and so did the thd and wake_pd_again folders above. The decks keep the sign-off options, because a change to them reruns the 66 runs of both mismatch rows and moves where the next stop falls. Those two rows are pending, and the stop is named in their reasons. |
+| tones at fast_cold_low, crossings | 37.29 µs, when pre rose | none in the deck, for the same reason; a hand run of its folder with a truncation tolerance of 2 ran through and gave 9.65 kHz. |
+
+None of these is a cure: which run stops still moves with small changes of the netlist and of the options, and a changed option is judged by the runs it was tried on.
