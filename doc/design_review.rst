@@ -202,3 +202,23 @@ Four cases were raised on the first cut's wake-up before the findings above. The
      - blocks wake
      - The pin table requires pd to stay high until both vdd and vdd_d are in range.
      - wake_vdd_first and wake_vddd_first benches
+
+4 Corner crossing case
+----------------------
+
+One case was found at a crossing of the specification's ranges. It is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - E
+     - THD −39.3 dBc at the slow process and passives, 70 °C: lift's swing drives the stack's capacitance to vss.
+     - blocks thd
+     - 2·I0 from lf_src into lift, Qlift doubled, MIM 3.7% smaller.
+     - thd_slow_hot row

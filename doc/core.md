@@ -17,6 +17,8 @@ The devices of loop 1 are listed in the following table.
 
 C1 sits between c1 and the lifted node and C2 between b and the lifted node. The node c1 is pulled down by 2·I0, and b by the collector of Q6 only. Every loop through the lifted node crosses it twice, so its own swing drops out of every equation.
 
+The lifted node returns to vss through Qlift, 128 instances, which carries the loop currents of Q1, Q8, C1 and C2 and a further 2·I0 from lf_src. The loops do not need that current, but without it lift swings with the sum of Iin and Iout, and every node of the stack with it (section 6).
+
 The sink Q6 cannot be a compound device, because b rests one junction above vss. Loop 2 is therefore a translinear divider of single junctions referred to vss. Q4's collector current is copied by a PMOS mirror into the collector of Qz, whose emitter drives the base of Q6. Mz closes a local loop round Qz, so Qz carries exactly the copy of I4 and the base current of Q6 never enters the product. Qx and Qy carry I0 each, and Q6 has twice the instances of Qx, Qy and Qz.
 
 ## 2 Loop equations
@@ -54,13 +56,15 @@ which is Frey's equation, the Mulder paper, Section V, equation (13). Hence
 
 ## 5 Capacitor values
 
-Q = 1/√2 needs C2/C1 = 2 + √3 = 3.732. The core uses C1 = 8.21 pF (0.26 pF fixed and four 1.99 pF units behind the isolation switch) and C2 = 31.7 pF (1.90 pF fixed and fifteen units), a ratio of 3.86 and Q = 0.687 (with 0.51 pF fixed, the value the cutoff figures below were taken with, 3.75 and 0.704). With I0 = 50 nA at 27 °C and 2·nf·UT = 52.6 mV, the equation gives f0 = 9.2 kHz (hand calculation, no parasitics). The schematic's cutoff lies 14% below the hand calculation, both with these values (7.90 kHz, tones bench at the typical corner) and with the first cut's 9.99 pF and 37.4 pF (6.73 kHz against 7.8 kHz), so the units were scaled by the measured ratio to centre the cutoff in the specification's range of 6.0 to 10.5 kHz. The cause of the 14% has not been isolated yet. The fixed parts at first kept the same ratio, so that the core would stay a Butterworth section near 17·f0 while the switched parts are isolated during the wake-up. On the extracted core that section peaked by 1.40 at 20 kHz at the slow corner, because the poles of the junction arrays lie near it, so C1's fixed part is now half that value, which damps it (doc/failures/iso-state-ringing.md).
+Q = 1/√2 needs C2/C1 = 2 + √3 = 3.732. The core uses C1 = 7.90 pF (a 0.24 pF fixed part and four 1.91 pF units behind the isolation switch) and C2 = 30.5 pF (1.83 pF fixed and fifteen units), a ratio of 3.87 and Q = 0.686. With I0 = 50 nA at 27 °C and 2·nf·UT = 52.6 mV, the equation gives f0 = 9.7 kHz (hand calculation, no parasitics). The transistors' cutoff lies about 20% lower, 7.8 kHz in the tones bench at the typical corner, partly because the operating currents of loop 2 lower ω0 and Q, as the failure note on the model's cutoff gap shows, and the units are sized from the measured cutoff so that the corners fall inside the specification's range of 6.0 to 10.5 kHz. Since lift carries its own bias, the capacitance of n_c2 and n_c1 to vss (junctions of Q6 and of the sink, switches and wiring, roughly 0.7 and 0.3 pF) adds to C2 and C1 in full. The fixed parts at first kept the same ratio, so that the core would stay a Butterworth section near 17·f0 while the switched parts are isolated during the wake-up. On the extracted core that section peaked by 1.40 at 20 kHz at the slow corner, because the poles of the junction arrays lie near it, so C1's fixed part is half that value, which damps it (doc/failures/iso-state-ringing.md).
 
 I0 is proportional to absolute temperature, and the ΔVBE cell that sets it uses the same nf as the core's junctions, so UT and nf cancel from ω0. What remains is the temperature coefficient of the rppd resistor and of the MIM capacitors.
 
 ## 6 Parasitics
 
 The junction capacitance of a 64-instance array (about 0.15 pF, estimated from the kit's model card) sits at each diode node. At the troughs of an 80% tone it carries a current that is no longer a product of collector currents, which adds distortion that grows with frequency. The Kuijstermans paper, Section 3.2, equations (7) and (8), gives the first-order effect of such a parasitic: a lower pole and an added zero.
+
+Capacitance from a stack node to a node that does not follow it carries a current that no loop equation accounts for. The largest such parts are the collector-base capacitance of the follower tops Q2t, Q4t and Q8t, whose collectors the cascodes hold while their bases swing, the collector-substrate junctions (about 2.9 fF an instance) and the wiring to vss. All the stack nodes ride on lift. With Qlift carrying only the loop currents, lift swung 75 mV peak to peak with an 80% tone, the core nodes 190 mV, and the THD reached −39.3 dBc at the slow process and passives at 70 °C. The 2·I0 of lf_src cuts lift's swing to about a third, and the rest of the nodes' swing is the logarithm of their own currents (doc/failures/thd-slow-hot-lift-swing.md).
 
 ## 7 Mismatch
 
@@ -74,7 +78,7 @@ A mismatch sample uses the kit's mismatch sections of each corner library togeth
 | sg13_hv_nmos | threshold 7 mV·µm/√(W·L), mobility 0.5%·µm/√(W·L), W and L 3 nm each | 1.6 mV on a 1/20 µm device |
 | sg13_hv_pmos | threshold 4.5 mV·µm/√(W·L), mobility 0.4%·µm/√(W·L), W and L 3 nm each | 0.42 mV on a 1.5/75 µm lf_src unit |
 | rppd | sheet resistance 1.5%·µm/√(W·L), W and L by about 0.01 µm, less on large devices | about 0.1% on the 265 kΩ resistor |
-| cap_cmim | area 1%/√(W·L in µm²) | 0.03% on a 36.35 µm unit |
+| cap_cmim | area 1%/√(W·L in µm²) | 0.03% on a 35.67 µm unit |
 
 The rppd draw has a mean of one sigma, not zero, because the kit's number of sigmas is gauss(1, 1). That bias is 0.1% and moves nothing here. Repeating an instance averages its draw, while m= shares one draw and a larger Nx draws the same 10%, as the kit notes say.
 

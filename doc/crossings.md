@@ -2,7 +2,7 @@
 
 ## 1 Runs
 
-The three corners of the specification move process, passives, temperature and supply together. The crossings below take the other combinations that the specification's ranges allow (supply 2.7 to 3.6 V, 0 to 70 °C), so that a block that only works where its corners happen to help each other is found. Every figure in this datasheet comes from a schematic simulation. None comes from the model or from an extracted layout.
+The three corners of the specification move process, passives, temperature and supply together. The crossings below take the other combinations that the specification's ranges allow (supply 2.7 to 3.6 V, 0 to 70 °C), so that a block that only works where its corners happen to help each other is found. The block decks of sections 2 to 6 simulate schematics only. The sign-off benches of sections 7 and 8 simulate the schematics with lf_core from its extracted layout. No figure comes from the model.
 
 The corners are listed in the following table. The first three are the specification's, and the others are defined in flow/crossings.toml, which sits outside signoff/ so that CI does not run it.
 
@@ -17,8 +17,16 @@ The corners are listed in the following table. The first three are the specifica
 | passive_fast      | ss  | bcs      | wcs |               27 |     3.3 |      1.20 |
 | passive_slow_hot  | ff  | wcs      | bcs |               70 |     3.6 |      1.32 |
 | passive_fast_cold | ss  | bcs      | wcs |                0 |     2.7 |      1.08 |
+| typical_cold_low  | tt  | typ      | typ |                0 |     2.7 |      1.08 |
+| typical_cold_high | tt  | typ      | typ |                0 |     3.6 |      1.32 |
+| typical_hot_low   | tt  | typ      | typ |               70 |     2.7 |      1.08 |
+| typical_hot_high  | tt  | typ      | typ |               70 |     3.6 |      1.32 |
+| slow_hot_low      | ss  | wcs      | wcs |               70 |     2.7 |      1.08 |
+| slow_hot_high     | ss  | wcs      | wcs |               70 |     3.6 |      1.32 |
+| fast_cold_low     | ff  | bcs      | bcs |                0 |     2.7 |      1.08 |
+| fast_cold_high    | ff  | bcs      | bcs |                0 |     3.6 |      1.32 |
 
-slow_cold_high keeps vdd_d at 1.08 V, because a low vdd_d under a high vdd is the widest step for the level shifters. The two last corners put the passive crossings at the ends of the ranges.
+slow_cold_high keeps vdd_d at 1.08 V, because a low vdd_d under a high vdd is the widest step for the level shifters. passive_slow_hot and passive_fast_cold put the passive crossings at the ends of the ranges. The last eight corners, with slow_cold_high, fast_hot_low and the slow and fast corners, give each end of supply and temperature for the typical, slow and fast process and passives.
 
 The commands are listed in the following table. Each block deck of benches/blocks/ runs at every corner, the sign-off benches only at the corners named.
 
@@ -27,10 +35,11 @@ The commands are listed in the following table. Each block deck of benches/block
 | `make -j2 crossings` | bias.sp, input.sp, core.sp, pre_switch.sp and lshift.sp at all nine corners, through `tclsh flow/crossings.tcl run CORNER BENCH` | build/crossings/CORNER/BENCH/figures.txt, and the table build/crossings/table.md |
 | `make crossings-seqblock CROSSING_CORNERS="slow_cold_high fast_hot_low"` | `signoff sim flow/crossings.toml seqblock --corner CORNER --samples 0` | build/crossings/CORNER/seqblock/sim.log |
 | `make crossings-tones CROSSING_CORNERS="..."` | `signoff sim flow/crossings.toml tones --corner CORNER --samples 0` | build/crossings/CORNER/tones/sim.log |
+| `make crossings-thd CROSSING_CORNERS="..."` | `signoff sim flow/crossings.toml thd --corner CORNER --samples 0`, which also runs the corner at 70 °C for the thd_slow_hot row | build/crossings/CORNER/thd/sim.log |
 
 The runner copies each hand deck with the corner's model sections, temperature and supplies substituted and stops if any of those lines is missing or doubled. The input and core decks take I0 and vbnc from the bias deck of the same corner, and the precharge deck holds the core nodes at 0.56, 0.50 and 0.45 V at 0, 27 and 70 °C, the levels its own header gives for the three corners. The figures of the three specification corners in sections 2 to 6 come from the same command, so they may differ slightly from the block datasheets, which were run on earlier netlists.
 
-These runs were made on the netlist before vbnc, the gate of the core's collector cascodes, got its own replica branch in lf_bias, and before the capacitors on that block's start-up nodes. Those changes move vbnc and the core's collector voltages, so the core and bias figures below stand for the earlier netlist and were not rerun. The whole-channel thd, wake and dcgain benches were not run at the crossings.
+The block decks of sections 2 to 6 ran on an earlier netlist, before vbnc, the gate of the core's collector cascodes, got its own replica branch in lf_bias, before the capacitors on that block's start-up nodes, and before lf_src fed 2·I0 into the lifted node of lf_core with smaller capacitor units. Those changes move vbnc, the core's collector voltages and the cutoff, so those figures stand for the earlier netlist and were not rerun. The sequencer block, tones and thd benches of sections 7 and 8 ran on this netlist. The whole-channel wake and dcgain benches were not run at the crossings.
 
 ## 2 Bias (lf_bias with lf_src)
 
@@ -118,38 +127,58 @@ slow_cold_high gives the longest rising delay (2.62 ns against 2.15 ns at slow) 
 
 ## 7 Sequencer block and whole-channel cutoff
 
-The sequencer block bench (benches/seqblock.sp: lf_dsw, the cells view of lf_seq and the four shifters) was run at the two crossings that change its supplies. The passive crossings move only the shifters' chain capacitors by 10% at 27 °C, between the other two, so they were not run. The figures are listed in the following table. The specification corners come from `signoff run signoff/lerlogfilter.toml` of this netlist, and their CPU times, where given, from the CPU table of the project overview.
+The sequencer block bench (benches/seqblock.sp: lf_dsw, the cells view of lf_seq and the four shifters) was run at the two crossings that change its supplies. The passive crossings move only the shifters' chain capacitors by 10% at 27 °C, between the other two, so they were not run. The figures are listed in the following table. The specification corners come from `signoff run signoff/lerlogfilter.toml` of this netlist, and the crossings from `make crossings-seqblock`, whose CPU time is the user time of the command.
 
 | Figure | typical | slow | fast | slow_cold_high | fast_hot_low |
 |---|--:|--:|--:|--:|--:|
-| vdd_s over vdd_d at each reset release, least | 0.998 | 0.998 | 0.997 | 0.998 | 0.997 |
+| vdd_s over vdd_d at each reset release, least | 0.998 | 0.999 | 0.998 | 0.999 | 0.998 |
 | flops not in reset | 0 | 0 | 0 | 0 | 0 |
 | shifter outputs high in power-down | 0 | 0 | 0 | 0 | 0 |
-| phase errors | 0 | 1 | 0 | 0 | 0 |
-| vdd_s droop (%) | 2.94 | 2.63 | 3.52 | 2.64 | 3.29 |
+| phase errors | 0 | 0 | 0 | 0 | 0 |
+| vdd_s droop (%) | 3.87 | 3.53 | 4.40 | 3.53 | 4.26 |
 | reset release after pd falls (µs) | 0.97 | 1.41 | 0.70 | 1.41 | 0.75 |
-| CPU time (s) | 332 | not recorded | not recorded | 315 | 239 |
+| CPU time (s) | | | | 242 | 247 |
 
-Both crossings meet the four sequencer rows. The phase error at the slow corner is the one listed as pending, and it does not appear at slow_cold_high.
+Both crossings meet the four sequencer rows, as the three corners do.
 
-The whole-channel tones bench gives the -3 dB frequency at 10% modulation. The results are listed in the following table, against the specification's 6.0 to 10.5 kHz.
+The whole-channel tones bench gives the -3 dB frequency at 10% modulation. The results are listed in the following table, against the specification's 6.0 to 10.5 kHz. The crossings come from `make crossings-tones`, which runs `signoff sim flow/crossings.toml tones --corner CORNER --samples 0`, and their CPU time is the user time of that command, about 65 s of which match the extracted netlist to the schematic.
 
-| Corner | -3 dB frequency (kHz) | CPU time (s) | Run |
-|---|--:|--:|---|
-| typical | 7.90 | 227 | `signoff run signoff/lerlogfilter.toml` |
-| slow | 6.20 | not recorded | as above |
-| fast | 10.09 | not recorded | as above |
-| fast_hot_low | 10.10 | 153 | `signoff sim flow/crossings.toml tones --corner fast_hot_low --samples 0` |
-| passive_slow | 6.48 | 162 | as above, passive_slow |
-| passive_fast | 9.74 | 168 | as above, passive_fast |
-| passive_slow_hot | 6.67 | 157 | as above, passive_slow_hot |
-| passive_fast_cold | 9.61 | 164 | as above, passive_fast_cold |
-| slow_cold_high | 6.19 | 168 | as above, slow_cold_high |
+| Corner | -3 dB frequency (kHz) | CPU time (s) |
+|---|--:|--:|
+| typical | 7.82 | sign-off run |
+| slow | 6.13 | sign-off run |
+| fast | 9.97 | sign-off run |
+| typical_cold_low | 7.68 | 167 |
+| typical_cold_high | 7.67 | 171 |
+| typical_hot_low | 7.98 | 159 |
+| typical_hot_high | 7.97 | 166 |
+| slow_cold_high | 6.12 | 182 |
+| slow_hot_low | 6.42 | 164 |
+| slow_hot_high | 6.41 | 169 |
+| fast_cold_low | stopped at 37.29 µs; 9.65 in a hand run of its folder with a truncation tolerance of 2 | 122 |
+| fast_cold_high | 9.64 | 162 |
+| fast_hot_low | 9.98 | 166 |
+| passive_slow | 6.46 | 180 |
+| passive_fast | 9.56 | 172 |
+| passive_slow_hot | 6.67 | 170 |
+| passive_fast_cold | 9.44 | 172 |
 
-The supply crossings extend the span by a few hertz at each end. fast_hot_low gives the highest cutoff, 10.10 kHz, 15 Hz above the fast corner and 0.40 kHz under the limit, and slow_cold_high the lowest, 6.19 kHz, 10 Hz under the slow corner (6.1865 against 6.1969 kHz) and 0.19 kHz above the limit. The passive crossings stay inside the span of the slow and fast corners, because the ss or ff MOS partly offsets the passives in I0 over C.
+The run at fast_cold_low stopped when pre rose, on the simulator's convergence test of an HBT of lf_bias, as the thd deck had with the same truncation tolerance (section 8 and the failure note on the fast-corner stops). The sign-off's tones deck keeps the tolerance of 7, because its 33 runs a sign-off carry most of the CPU time. The crossings span 6.12 to 9.98 kHz. slow_cold_high gives the lowest cutoff, 11 Hz under the slow corner (6.122 against 6.133 kHz) and 0.12 kHz above the limit, and fast_hot_low the highest, 10 Hz above the fast corner and 0.52 kHz under the limit. The cutoff rises by 3.4 to 4.7% from 0 to 70 °C at each process. In the core's equations UT cancels from ω0 and only the temperature coefficients of rppd and of the MIM capacitors remain (lf_core datasheet, section 5); how the rise splits between them was not measured. The passive crossings stay inside the span of the slow and fast corners, because the ss or ff MOS partly offsets the passives in I0 over C.
 
-## 8 Results
+## 8 Whole-channel THD
 
-No block stopped working at a crossing, and no crossing missed a row, so no circuit was changed and no crossing was added as a row of the sign-off configuration. The worst cases that lie outside the specification's corners are the input path's error at the end of the bias phase (1.9% at slow_cold_high and fast_hot_low), the bias settling at slow_cold_high (31.6 µs), the core's DC gain and THD at passive_fast_cold, the move of n_c1 when the precharge ends at the hot crossings, and the highest and lowest cutoffs at fast_hot_low and slow_cold_high. Three block decks had stopped at the specification's own corners for numerical reasons before these runs, as described in the failure note on the block decks.
+The thd bench (benches/thd.sp) drives the whole channel, with lf_core from its extracted layout, with a 1 kHz tone at 80% modulation from the specification's signal source, and takes harmonics 2 to 9 over three periods. It ran at each end of supply and temperature for the typical, slow and fast process and passives, through `make crossings-thd`. Each command also runs its corner at 70 °C for the thd_slow_hot row of the sign-off configuration, so some conditions ran twice and gave the same figure to 0.002 dB. The figures are listed in the following table against the specification's limit of −40 dBc, each with the corner that ran it.
 
-Not run: the whole-channel wake-up, THD and DC gain benches at the crossings, the mismatch deck pre.sp and the sequencer block at the passive crossings. The tones bench ran at all six crossings.
+| Process and passives | 0 °C, 2.7 V | 0 °C, 3.6 V | 70 °C, 2.7 V | 70 °C, 3.6 V |
+|---|--:|--:|--:|--:|
+| typical (tt, typical) | −45.40 dBc, typical_cold_low | −45.39 dBc, typical_cold_high | −44.60 dBc, typical_hot_low | −44.56 dBc, typical_hot_high |
+| slow (ss, wcs) | −44.07 dBc, slow | −44.05 dBc, slow_cold_high | −43.22 dBc, slow_hot_low and slow at 70 °C | −43.21 dBc, slow_hot_high and slow_cold_high at 70 °C |
+| fast (ff, bcs) | −46.62 dBc, fast_cold_low | −46.59 dBc, fast_cold_high | −45.80 dBc, fast_hot_low and fast_cold_low at 70 °C | −45.74 dBc, fast_cold_high at 70 °C, the fast corner's conditions |
+
+The typical corner itself (27 °C, 3.3 V) gives −45.19 dBc, and the same at 70 °C −44.61 dBc. Every crossing meets the row. The supply moves the THD by 0.04 dB at most, and 70 °C against 0 °C costs 0.8 to 0.9 dB at each process. The least margin is at the slow process and passives at 70 °C, −43.2 dBc, 3.2 dB inside the limit. Each command took 355 to 411 CPU s for its two runs and the netlist match. The deck runs with a truncation tolerance of 2: with 7 the run at fast_cold_low stopped when pre rose, and with 4 the run at fast_hot_low stopped at the reset release, as the failure note on the fast-corner stops describes.
+
+## 9 Results
+
+No crossing that was run missed a row, and no crossing was added as a row of the sign-off configuration beyond the THD at the slow process and passives at 70 °C, which the sign-off judges as the thd_slow_hot row (−43.2 dBc, section 8). The worst cases that lie outside the specification's corners are the input path's error at the end of the bias phase (1.9% at slow_cold_high and fast_hot_low), the bias settling at slow_cold_high (31.6 µs), the core's DC gain and THD at passive_fast_cold, the move of n_c1 when the precharge ends at the hot crossings, the whole-channel THD at the slow process and passives at 70 °C, and the highest and lowest cutoffs of section 7. The first four come from the block decks of sections 2 to 6 and stand for the earlier netlist. Three block decks had stopped at the specification's own corners for numerical reasons before these runs, as described in the failure note on the block decks.
+
+Not run: the whole-channel wake-up and DC gain benches at the crossings, the block decks of sections 2 to 6 on this netlist, the mismatch deck pre.sp and the sequencer block at the passive crossings. The tones bench ran at all fourteen crossings, and its run at fast_cold_low stopped on the simulator's convergence test; the hand run of section 7 gives 9.65 kHz there. The thd bench ran at the ten crossings of section 8.

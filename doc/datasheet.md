@@ -72,7 +72,7 @@ The sign-off runs its benches at three corners, which move process, passives, te
 | slow    | ss  | wcs                        |     2.7 |                0 |      1.08 |
 | fast    | ff  | bcs                        |     3.6 |               70 |      1.32 |
 
-The mismatch runs use the kit's mismatch sections at each corner with ten fixed seeds. The other combinations of process, passives, temperature and supply that the specification's ranges allow were run on an earlier netlist, with the block benches and with the tones and sequencer benches, and none missed a row (corner crossings datasheet, section 8).
+The mismatch runs use the kit's mismatch sections at each corner with ten fixed seeds. The corner crossings datasheet runs other combinations of process, passives, temperature and supply that the specification's ranges allow. On this netlist the whole-channel tones bench ran at fourteen crossings, the sequencer block bench at two, and the whole-channel THD bench at each end of supply and temperature of the typical, slow and fast process and passives; the block benches ran on an earlier netlist. No crossing that was run misses a row. The THD has the least margin at the slow process and passives at 70 °C, −43.2 dBc, which the sign-off judges as its own row (section 5.1). The whole-channel DC gain and wake-up benches were not run at the crossings, and the tones run at ff and bcs, 0 °C and 2.7 V stopped on the simulator's convergence test (corner crossings datasheet, sections 7 and 9).
 
 ## 5 Electrical characteristics
 
@@ -82,15 +82,16 @@ Every figure in section 5 comes from the clean-clone sign-off run of this netlis
 
 | Parameter                  | Conditions                                  | Typical    | Slow       | Fast       | Limit               | Result |
 |----------------------------|---------------------------------------------|-----------:|-----------:|-----------:|---------------------|--------|
-| −3 dB frequency            | multitone at 10% modulation                 | 7.85 kHz   | 6.13 kHz   | 10.04 kHz  | 6.0 to 10.5 kHz     | met    |
-| DC current gain            | steps of ±0.4·IA                            | 0.17 dB    | 0.35 dB    | 0.08 dB    | −1 to 1 dB          | met    |
-| THD                        | 1 kHz at 80% modulation                     | −41.9 dBc  | −40.6 dBc  | −42.7 dBc  | at most −40 dBc     | met    |
-| Channel rejection          | 1 kHz over 32 kHz at 40% each, from pd release | 18.6 dB | 20.1 dB    | 16.7 dB    | at least 15 dB      | met    |
-| Input-referred noise       | 100 Hz to 10 kHz, 27 °C                     | 99.8 pA    | 105.7 pA   | 96.1 pA    | at most 80 pA       | missed |
-| Input-referred noise       | 100 Hz to 10 kHz, 70 °C                     | 105.1 pA   | 111.2 pA   | 101.3 pA   | at most 80 pA       | missed |
-| Floquet exponent           | 5 kHz tone at 80% modulation                | −27,985 /s | −26,823 /s | −33,860 /s | at most −10,000 /s  | met    |
+| −3 dB frequency            | multitone at 10% modulation                 | 7.82 kHz   | 6.13 kHz   | 9.97 kHz   | 6.0 to 10.5 kHz     | met    |
+| DC current gain            | steps of ±0.4·IA                            | 0.18 dB    | 0.34 dB    | 0.09 dB    | −1 to 1 dB          | met    |
+| THD                        | 1 kHz at 80% modulation                     | −45.2 dBc  | −44.1 dBc  | −45.7 dBc  | at most −40 dBc     | met    |
+| THD, hot                   | as above, at 70 °C and 2.7 V                |            | −43.2 dBc  |            | at most −40 dBc     | met    |
+| Channel rejection          | 1 kHz over 32 kHz at 40% each, from pd release | 21.1 dB | 23.0 dB    | 18.7 dB    | at least 15 dB      | met    |
+| Input-referred noise       | 100 Hz to 10 kHz, 27 °C                     | 100.7 pA   | 107.4 pA   | 96.5 pA    | at most 80 pA       | missed |
+| Input-referred noise       | 100 Hz to 10 kHz, 70 °C                     | 106.1 pA   | 113.0 pA   | 101.7 pA   | at most 80 pA       | missed |
+| Floquet exponent           | 5 kHz tone at 80% modulation                | −29,479 /s | −26,659 /s | −34,674 /s | at most −10,000 /s  | met    |
 
-The specification's stretch row asks for a −3 dB frequency of 7.0 to 9.0 kHz at every corner. It is met at typical and missed at slow and fast, and it gates nothing.
+The hot THD row takes the slow corner's process and passives at 70 °C, the crossing of the specification's ranges with the least THD margin (corner crossings datasheet, section 8). The specification's stretch row asks for a −3 dB frequency of 7.0 to 9.0 kHz at every corner. It is met at typical and missed at slow and fast, and it gates nothing.
 
 ### 5.2 Supply, stress and stability
 
@@ -98,23 +99,23 @@ The supply currents, the device stress and the stability figures are listed in t
 
 | Parameter                              | Conditions                                   | Typical  | Slow    | Fast                | Limit             | Result |
 |----------------------------------------|----------------------------------------------|---------:|--------:|--------------------:|-------------------|--------|
-| Enabled current, vdd and vdd_d         | after the wake-up                            | 1.263 µA |         |                     | at most 2.5 µA    | met    |
-| Power-down current, vdd and vdd_d      | 70 °C, clk running, then vdd_d at 0 V        |          |         | 4.63 and 4.08 nA    | at most 100 nA    | met    |
-| Largest HBT collector-emitter voltage  | wake-up and 80% tone                         | 1.07 V   | 1.10 V  | 0.96 V              | at most 1.5 V     | met    |
-| Lowest supply                          | gain and I0 within 1%, 0 °C                  |          | 2.651 V |                     | at most 2.7 V     | met    |
-| Least phase margin                     | every feedback loop, double injection        | 61.1°    | 60.5°   | 62.6°               | at least 45°      | met    |
-| PTAT bias 50 µs after release or ramp  | over a forced reference                      | 1.000    | 0.999 to 1.000 | 1.000        | 0.95 to 1.05      | met    |
+| Enabled current, vdd and vdd_d         | after the wake-up                            | 1.365 µA |         |                     | at most 2.5 µA    | met    |
+| Power-down current, vdd and vdd_d      | 70 °C, clk running, then vdd_d at 0 V        |          |         | 4.66 and 4.12 nA    | at most 100 nA    | met    |
+| Largest HBT collector-emitter voltage  | wake-up and 80% tone                         | 1.06 V   | 1.10 V  | 0.96 V              | at most 1.5 V     | met    |
+| Lowest supply                          | gain and I0 within 1%, 0 °C                  |          | 2.518 V |                     | at most 2.7 V     | met    |
+| Least phase margin                     | every feedback loop, double injection        | 61.9°    | 61.4°   | 63.4°               | at least 45°      | met    |
+| PTAT bias 50 µs after release or ramp  | over a forced reference                      | 1.000    | 0.998 to 1.000 | 1.000        | 0.95 to 1.05      | met    |
 
 The enabled current is judged at typical and the power-down current at fast, as the specification sets them. The enabled current leaves out the static current of the sequencer's kit cells in their idle state, because the supply bench runs the sequencer's cosim view. The lowest supply is judged at slow only. The loops bench opens each loop inside the bodies of lf_bias, lf_in, lf_core and lf_pre, so its lf_core is the schematic's, without wiring capacitance, and the phase margins come from the schematic alone.
 
 ### 5.3 Mismatch
 
-The spread under mismatch is listed in the following table. The whole-channel rows give the lowest and highest of ten samples at each corner, and the follower offset comes from a block bench of lf_pre on its schematic.
+The spread under mismatch is listed in the following table. The whole-channel rows give the lowest and highest of ten samples at each corner, and the follower offset comes from a block bench of lf_pre on its schematic. At typical the run of sample 1 stops in both decks at the pd release, on the simulator's convergence test (failure note on the fast-corner stops), so those rows give nine samples there and the sign-off reports them as not measured.
 
 | Parameter                        | Typical          | Slow             | Fast              | Limit            | Result | Run |
 |----------------------------------|------------------|------------------|-------------------|------------------|--------|-----|
-| −3 dB frequency, ten samples     | 6.90 to 9.23 kHz | 5.27 to 7.42 kHz | 8.98 to 11.43 kHz | 6.0 to 10.5 kHz  | missed at slow and fast | sign-off run |
-| DC current gain, ten samples     | −0.82 to 1.31 dB | −0.68 to 1.58 dB | −0.85 to 1.13 dB  | −1 to 1 dB       | missed | sign-off run |
+| −3 dB frequency, ten samples     | 5.89 to 9.97 kHz, nine samples | 4.51 to 8.13 kHz | 7.88 to 12.25 kHz | 6.0 to 10.5 kHz  | missed | sign-off run |
+| DC current gain, ten samples     | −1.61 to 0.97 dB, nine samples | −1.58 to 1.14 dB | −1.61 to 0.75 dB  | −1 to 1 dB       | missed | sign-off run |
 | Follower offset, three sigma, followers 1 and 2 |   | 6.1 and 6.6 mV   |                   |                  |        | benches/blocks/pre.sp, 100 samples, schematic |
 
 The follower offset has no row of its own in the specification. The wake-up allows 0.6 mV for each follower, and section 9 counts the offset among the causes of the slow wake-up. The sources of the spread are separated in the lf_core datasheet, section 7. The 2·I0 sink at the C1 node and the arrays of loop 2 dominate it.
@@ -153,14 +154,14 @@ The wake-up figures are listed in the following table. Settling is the time from
 
 | Parameter                                            | Typical        | Slow           | Fast        | Limit          | Result |
 |------------------------------------------------------|---------------:|---------------:|------------:|----------------|--------|
-| Settling after pd release                            | 162.1 µs       | 251.0 µs       | 158.8 µs    | at most 150 µs | missed |
-| Settling, vdd ramped before vdd_d                    | 162.5 µs       | 253.5 µs       | 158.8 µs    | at most 150 µs | missed |
-| Settling, vdd_d ramped before vdd                    | 162.5 µs       | 253.5 µs       | 158.8 µs    | at most 150 µs | missed |
-| Settling, pd asserted again in the bias phase        | 165.5 µs       | 260.5 µs       | 154.3 µs    | at most 150 µs | missed |
-| Input path at the end of the bias phase, over its final value | 1.009 | 0.818          | 1.015       | 0.9 to 1.1     | missed at slow |
-| Output step over input step, iso held, 30 fF on each core node | 1.032 to 1.033 | 1.042 to 1.043 | 1.010 | 0.95 to 1.05 | met |
-| Output swing after the step, iso held                | 0.18 to 0.20%  | 0.54 to 0.60%  | 0.18 to 0.20% | at most 1%   | met    |
-| vdd_s over vdd_d where rst_b crosses half of vdd_s   | 0.998          | 0.998          | 0.997       | at least 0.9   | met    |
+| Settling after pd release                            | 154.9 µs       | 146.4 µs       | 130.5 µs    | at most 150 µs | missed at typical |
+| Settling, vdd ramped before vdd_d                    | 157.2 µs       | 142.8 µs       | 130.6 µs    | at most 150 µs | missed at typical |
+| Settling, vdd_d ramped before vdd                    | 157.2 µs       | 142.5 µs       | 130.6 µs    | at most 150 µs | missed at typical |
+| Settling, pd asserted again in the bias phase        | 113.5 µs       | 194.6 µs       | 140.2 µs    | at most 150 µs | missed at slow |
+| Input path at the end of the bias phase, over its final value | 1.018 | 0.864          | 0.999       | 0.9 to 1.1     | missed at slow |
+| Output step over input step, iso held, 30 fF on each core node | 1.029 | 1.044 to 1.045 | 1.011 | 0.95 to 1.05 | met |
+| Output swing after the step, iso held                | 0.12 to 0.13%  | 0.38 to 0.41%  | 0.12 to 0.14% | at most 1%   | met    |
+| vdd_s over vdd_d where rst_b crosses half of vdd_s   | 0.998          | 0.999          | 0.998       | at least 0.9   | met    |
 | Flops not in reset, shifter outputs high in power-down, wrong phases | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 each         | met    |
 
 The input block bench (benches/blocks/input.sp, schematic, lf_bias, lf_src and lf_in alone) leaves the core input current within 0.15%, 0.04% and 0.07% of its final value at the end of the bias phase at typical, slow and fast. The causes of the slow wake-up are given in section 9.
@@ -189,7 +190,7 @@ Figure 3 shows the layout of lf_core, which is drawn by layout/lf_core.tcl. The 
 
 ![lf_core layout](lf_core.png)
 
-Figure 3. Layout of lf_core (572.8 by 449.7 µm), as drawn by layout/lf_core.tcl. The picture is that of the lf_core layout datasheet.
+Figure 3. Layout of lf_core (572.4 by 449.3 µm), as drawn by layout/lf_core.tcl. The picture is drawn from build/lf_core.gds by flow/lf_core_png.py in KLayout through `make plots`, and is that of the lf_core layout datasheet.
 
 ## 8 Model
 
@@ -210,21 +211,21 @@ The figures of the model bench in the clean-clone sign-off run of this netlist a
 
 | Corner  | I0 (nA) | C1 (pF) | C2 (pF) | Cpar (pF) | nf·UT (mV) | sink  | divider | Model (kHz) | Channel (kHz) | Error | Limit     | Result |
 |---------|--------:|--------:|--------:|----------:|-----------:|------:|--------:|------------:|--------------:|------:|-----------|--------|
-| typical |   50.11 |   8.772 |   32.94 |     0.278 |      26.64 | 1.026 |   1.017 |       7.881 |         8.013 | 1.65% | at most 5% | met   |
-| slow    |   41.57 |   9.617 |   36.16 |     0.316 |      24.16 | 1.037 |   1.025 |       6.289 |         6.347 | 0.91% | at most 5% | met   |
-| fast    |   63.46 |   7.928 |   29.73 |     0.241 |      30.65 | 1.016 |   1.012 |      10.018 |        10.151 | 1.31% | at most 5% | met   |
+| typical |   50.11 |   8.469 |   31.77 |     0.278 |      26.64 | 1.026 |   1.017 |       8.183 |         7.989 | 2.43% | at most 5% | met   |
+| slow    |   41.57 |   9.283 |   34.87 |     0.316 |      24.16 | 1.037 |   1.024 |       6.570 |         6.352 | 3.43% | at most 5% | met   |
+| fast    |   63.46 |   7.655 |   28.67 |     0.241 |      30.65 | 1.016 |   1.012 |      10.410 |        10.083 | 3.24% | at most 5% | met   |
 
-At typical, hand runs of the model's .ac analysis with the MIM values alone and unit ratios give 9.04 kHz. The measured node capacitances take it to 8.80 kHz (−2.7%), and the measured sink and divider ratios to 8.06 kHz (−8.4%), because I6/I4 is 1.98 rather than 2, which lowers Q. Doubling both MIM capacitors on the transistors halves their cutoff to within 0.4%. The gap to I0/(2UT·√(C1·C2)) therefore comes from the operating currents that set ω0 and Q and not from parasitic capacitance.
+The model reads 2.4 to 3.4% above the channel. Before lf_src fed the lifted node, with 3.7% larger capacitors, it read 0.9 to 1.7% above it; the cause of the change was not isolated. On that earlier netlist, at typical, hand runs of the model's .ac analysis with the MIM values alone and unit ratios give 9.04 kHz. The measured node capacitances take it to 8.80 kHz (−2.7%), and the measured sink and divider ratios to 8.06 kHz (−8.4%), because I6/I4 is 1.98 rather than 2, which lowers Q. Doubling both MIM capacitors on the transistors halves their cutoff to within 0.4%. The gap to I0/(2UT·√(C1·C2)) therefore comes from the operating currents that set ω0 and Q and not from parasitic capacitance.
 
 The command bench `dynrange` takes the same block runs, sweeps the model's THD at 1 kHz from 50% to 120% modulation, finds the largest input at −40 dBc, and divides it by the input-referred noise of the enabled analog channel from a .noise analysis at the corner's temperature. Its figures are listed in the following table. The specification's stretch row asks for 55 dB. It is missed at every corner and gates nothing.
 
 | Corner  | Largest input at −40 dBc (model) | Input noise, 100 Hz to 10 kHz (schematic, extracted lf_core) | Dynamic range |
 |---------|---------------------------------:|---------------------------------:|--------------:|
-| typical | 101.7% of IA                     | 99.8 pA at 27 °C                 | 51.9 dB |
-| slow    | 101.4% of IA                     | 102.2 pA at 0 °C                 | 50.4 dB |
-| fast    | 101.9% of IA                     | 101.3 pA at 70 °C                | 53.6 dB |
+| typical | 101.7% of IA                     | 100.7 pA at 27 °C                | 51.9 dB |
+| slow    | 101.4% of IA                     | 103.7 pA at 0 °C                 | 50.3 dB |
+| fast    | 101.9% of IA                     | 101.7 pA at 70 °C                | 53.6 dB |
 
-The dynamic range is set by the noise, not by the model's linearity. The transistors' THD at 80% (section 5.1) is 20 dB above the model's, so a dynamic range taken from the transistors would be smaller.
+The dynamic range is set by the noise, not by the model's linearity. The transistors' THD at 80% (section 5.1) is 17 to 20 dB above the model's, so a dynamic range taken from the transistors would be smaller.
 
 ## 9 Open rows
 
@@ -232,10 +233,11 @@ The sign-off ends in SIGNOFF OPEN. The rows that are missed are listed in the fo
 
 | Row | Status | Reason |
 |-----|--------|--------|
-| −3 dB frequency under mismatch | missed at slow and fast | The ten samples span 5.27 to 7.42 kHz at slow and 8.98 to 11.43 kHz at fast. The 2·I0 sink at the C1 node dominates the spread (lf_core datasheet, section 7, and the failure note on the cutoff spread from the 2·I0 sink). |
-| DC current gain under mismatch | missed | The ten samples reach 1.31, 1.58 and 1.13 dB at typical, slow and fast, and −0.68 to −0.85 dB at the low end. The sources are those of the cutoff spread. |
-| Input-referred noise | missed | 96 to 111 pA against 80 pA at every corner and both temperatures. The loop 2 divider, the 2·I0 sink and the I0 copies carry most of it. The changes that could meet the row are estimated in the input-referred noise datasheet, sections 3 and 4. |
-| Wake-up settling | missed | At slow the core is far from its operating point when the bias phase ends, and the precharge pulls the lifted node down. Loop 2 starts slowly at every corner. A Cz of a quarter of its size gave 136.0 µs at typical but broke two rows that were met. The follower offsets are 6.1 and 6.6 mV at three sigma against the 0.6 mV that the wake-up allows. |
-| Wake-up settling with either supply first, and with pd asserted again | missed | The same causes as the wake-up settling. |
-| Input path at the end of the bias phase | missed at slow | 0.818 at slow, where the core is still far from its operating point when the bias phase ends. |
+| −3 dB frequency under mismatch | missed | The samples span 5.89 to 9.97 kHz at typical, 4.51 to 8.13 kHz at slow and 7.88 to 12.25 kHz at fast. The 2·I0 sink at the C1 node dominates the spread (lf_core datasheet, section 7, and the failure note on the cutoff spread from the 2·I0 sink). The run of sample 1 at typical stops at the pd release, so the sign-off reports the row as not measured. |
+| DC current gain under mismatch | missed | The samples reach −1.61, −1.58 and −1.61 dB at typical, slow and fast, and 0.75 to 1.14 dB at the high end. The sources are those of the cutoff spread, and sample 1 at typical stops as there. |
+| Input-referred noise | missed | 96 to 113 pA against 80 pA at every corner and both temperatures. The loop 2 divider, the 2·I0 sink and the I0 copies carry most of it. The changes that could meet the row are estimated in the input-referred noise datasheet, sections 3 and 4. |
+| Wake-up settling | missed at typical | 154.9 µs at typical. Loop 2 starts slowly at every corner. A Cz of a quarter of its size gave 136.0 µs at typical but broke two rows that were met. The follower offsets are 6.1 and 6.6 mV at three sigma against the 0.6 mV that the wake-up allows. |
+| Wake-up settling with either supply first | missed at typical | 157.2 µs at typical, for the same causes as the wake-up settling. |
+| Wake-up settling with pd asserted again | missed at slow | 194.6 µs at slow. Why the slow corner settles later after a second release than after the first has not been isolated. |
+| Input path at the end of the bias phase | missed at slow | 0.864 at slow, where the core is still far from its operating point when the bias phase ends. |
 | Whole wake-up of the sequencer block | not run in the sign-off | The whole wake-up of lf_dsw, the kit cells and the shifters needs about an hour a corner and stopped on a NaN of the kit cells at 30.75 µs (failure note on the sequencer block bench stopping on a NaN). The sign-off's block bench judges the wake-up into the bias phase only. |

@@ -10,7 +10,7 @@ The cell holds four regions, listed in the following table.
 
 | Region | Place | Contents |
 |---|---|---|
-| Junction blocks | upper left | 1,152 npn13G2 cells of the two loops and 208 dummies, in rows of 32 |
+| Junction blocks | upper left | 1,216 npn13G2 cells of the two loops and 212 dummies, in rows of 32 |
 | Capacitor array | upper right | C1, C2 and a dummy ring, seven by seven MIM sites at a 44 µm pitch |
 | Track band | middle | one Metal4 track for every net that leaves a block |
 | MOS row | lower left | the 23 MOS devices with their tie strips, and Cz |
@@ -19,18 +19,18 @@ Every net that joins two regions runs on its own Metal4 track, and each track en
 
 ## 2 Junction arrays
 
-Each array of 64 instances takes two rows of 32 cells, and Q6 takes four. A row shares one collector and one base bus on Metal1 and one emitter bus on Metal2, and taps them onto vertical Metal3 trunks, three in each of the first seven gaps between cells. The row order of each loop is mirrored about its block's centre, so that every array of the loop has the same centroid. A dummy cell ends each row, and a dummy row closes each block at top and bottom. Each dummy has its collector, base and emitter shorted on Metal1 and tied to vss, the dummy rows through a Metal2 bus onto the vss trunk and the end columns through a Metal3 line over each column.
+Each array of 64 instances takes two rows of 32 cells, and Q6 and Qlift take four. A row shares one collector and one base bus on Metal1 and one emitter bus on Metal2, and taps them onto vertical Metal3 trunks, three in each of the first seven gaps between cells. The row order of each loop is mirrored about its block's centre, so that every array of the loop has the same centroid. A dummy cell ends each row, and a dummy row closes each block at top and bottom. Each dummy has its collector, base and emitter shorted on Metal1 and tied to vss, the dummy rows through a Metal2 bus onto the vss trunk and the end columns through a Metal3 line over each column.
 
 The row order of each block, from the bottom, is given in the following table.
 
 | Block | Rows |
 |---|---|
-| loop 1 | dummy, Q1t Q1b Q2t Q2b Q3t Q3b Q4t Q4b Q7t Q7b Q8t Q8b Qlift, the same in reverse, dummy |
+| loop 1 | dummy, Q1t Q1b Q2t Q2b Q3t Q3b Q4t Q4b Q7t Q7b Q8t Q8b Qlift Qlift, the same in reverse, dummy |
 | loop 2 | dummy, Qx Qy Qz Q6 Q6, the same in reverse, dummy |
 
 ## 3 Capacitor array
 
-The units are those of circuits/lf_core.spice: 36.35 µm squares of 1.99 pF, with C1's fixed part of 12.94 µm and C2's of 35.55 µm in sites of their own. The site map, with row 0 at the bottom, is shown in the following table, where C1 and C2 mark switched units, C1f and C2f the fixed parts and D a dummy.
+The units are those of circuits/lf_core.spice: 35.67 µm squares of 1.91 pF, with C1's fixed part of 12.70 µm and C2's of 34.89 µm in sites of their own. The site map, with row 0 at the bottom, is shown in the following table, where C1 and C2 mark switched units, C1f and C2f the fixed parts and D a dummy.
 
 | Row | Sites |
 |---|---|
@@ -46,43 +46,33 @@ C1 is centred on the array, with its fixed part in the middle, and C2 forms the 
 
 ## 4 Results
 
-The layout was checked by `signoff run signoff/lf_core.toml`, which ended in SIGNOFF PASS. Its extracted netlist is Magic's, with selft=0 on every npn13G2, as section 5 explains. The kit's KLayout deck found no error, antennas and density aside, and netgen matched the extracted layout to the schematic uniquely. The figures of the clean-clone `.ci/run` with C1's fixed part of 12.94 µm are listed in the following table; with the former 18.3 µm part the cutoffs were 7.97, 7.19 and 9.08 kHz. The cutoffs come from the core bench on the extracted layout.
+The layout was checked by `signoff run signoff/lf_core.toml`, which ended in SIGNOFF PASS. Its extracted netlist is Magic's, with selft=0 on every npn13G2, as section 5 explains. The kit's KLayout deck found no error, antennas and density aside, and netgen matched the extracted layout to the schematic uniquely. The figures of that run are listed in the following table. The cutoffs come from the core bench on the extracted layout, whose bench sources also feed 2·I0 into the lifted node.
 
 | Figure | Value |
 |---|---|
-| Area | 257,560 µm² (572.8 by 449.7 µm) |
-| Wiring capacitance, all nets | 3,685 fF |
-| Cutoff, core bench, typical | 7.95 kHz |
-| Cutoff, core bench, slow | 7.17 kHz |
-| Cutoff, core bench, fast | 9.07 kHz |
+| Area | 257,215 µm² (572.4 by 449.3 µm) |
+| Wiring capacitance, all nets | 3,767 fF |
+| Cutoff, core bench, typical | 7.80 kHz |
+| Cutoff, core bench, slow | 7.02 kHz |
+| Cutoff, core bench, fast | 8.95 kHz |
 
 The extracted wiring capacitance of the main nodes, summed over all its neighbours, is compared with the schematic's former estimate in the following table.
 
 | Net | Extracted (fF) | Former estimate (fF) |
 |---|---|---|
-| in | 177 | 20 |
-| i0_d | 175 | 20 |
-| i0_f | 178 | 20 |
+| in | 178 | 20 |
+| i0_d | 176 | 20 |
+| i0_f | 179 | 20 |
 | n_c1 | 256 | 30 |
 | n_c2 | 324 | 30 |
-| lift | 704 | 235 |
-| c1_top | 149 | 15 |
-| c2_top | 290 | 25 |
+| lift | 773 | 235 |
+| c1_top | 148 | 15 |
+| c2_top | 288 | 25 |
 
-The junction nodes carry most of their load on the Metal3 trunks, which cross every row of their block. The lifted node carries the lower plates of the 25 inner sites.
+The junction nodes carry most of their load on the Metal3 trunks, which cross every row of their block. The lifted node carries the lower plates of the 25 inner sites. It is also a port, labelled on its track like the others, because lf_src feeds it 2·I0.
 
 ## 5 Whole channel
 
-signoff/lerlogfilter.toml gives lf_core its layout and its extracted netlist, so every whole-channel deck simulates the extracted core, and the estimated wire loads of the schematic are no longer used. The extracted netlist is Magic's, with selft=0 added to every npn13G2 as in the schematic. Benches that probe inner nodes of the core use the flat names of that netlist, such as xdut.xcore.xbody_lift. The loops bench instantiates lf_core_body to open the Mz loop, and signoff drops only the subcircuit lf_core from the file that the deck includes, so that bench keeps the schematic's body without wiring capacitance.
+signoff/lerlogfilter.toml gives lf_core its layout and its extracted netlist, so every whole-channel deck simulates the extracted core, and the estimated wire loads of the schematic are no longer used. The extracted netlist is Magic's, with selft=0 added to every npn13G2 as in the schematic. Benches that probe inner nodes of the core use the flat names of that netlist, such as xdut.xcore.xbody_m1, and the lifted node by its port, xdut.lift. The loops bench instantiates lf_core_body to open the Mz loop, and signoff drops only the subcircuit lf_core from the file that the deck includes, so that bench keeps the schematic's body without wiring capacitance.
 
-The benches run at the typical corner with the extracted core are listed in the following table, each by `signoff sim signoff/lerlogfilter.toml BENCH --corner typical --samples 0` on the layout of section 4. The schematic column gives the figure with the schematic and its estimated wire loads, from the tones run made just before the switch and otherwise from the last whole sign-off of the schematic. The CPU time is the user time of the whole `signoff sim`, which includes about 65 s for matching the extracted netlist to the schematic, with other simulations sharing the machine.
-
-| Bench | Figure | Extracted core | Schematic | CPU time (s) |
-|---|---|---|---|---|
-| tones | f3db | 7.91 kHz | 7.90 kHz | 247 |
-| channel | rejection, 1 kHz over 32 kHz | 18.68 dB | 19.6 dB | 281 |
-| wake | settling | 176.6 µs | 156.7 µs | |
-| wake | input path current at the end of the bias phase over its final value | 0.806 | 1.013 | |
-| stress | highest VCE | 1.131 V | 1.35 V, worst corner | |
-
-With the extracted core the input path reaches only 0.806 of its final current by the end of the bias phase, so the wake_input_path row is now missed at the typical corner as well, and the wake-up takes 20 µs longer. The cause has not been isolated. The loops bench gave a least phase margin of 58.3° on the netlist before selft=0 was added, which does not change its schematic body. The noise bench, run before the dummies were tied to vss, gave 100.6 pA at 27 °C and found no operating point at 70 °C (see the failure note "Self-heating back on in the extracted core"). The thd, dcgain, floquet, supply, pdown and other wake benches, and the slow and fast corners, had not been run on the extracted core at that point. Every bench has since run on the extracted core at each of its corners in the clean-clone `.ci/run`, and the README's results table gives those figures.
+Every whole-channel bench runs on the extracted core at each of its corners in the clean-clone `.ci/run`, and the README's results table gives those figures.

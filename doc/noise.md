@@ -14,7 +14,7 @@ Every figure in this section comes from the schematic. Each corner was run by `s
 | slow    |      115.3 |      120.9 |                   63 |
 | fast    |      100.7 |      106.0 |                  100 |
 
-Every run misses the row, by 26% to 51%. The extracted core, which the row asks for, has not been drawn, so no figure comes from a layout.
+Every run misses the row, by 26% to 51%. These runs were made on the schematic before lf_core was drawn. The sign-off's figures on the extracted core are in the datasheet, section 5.1.
 
 ## 3 Contributions at typical and 27 °C
 

@@ -36,3 +36,32 @@ With lift held, the capacitance of n_c1 and n_c2 to vss adds to C1 and C2 in ful
 | 3 | attempt 2 with every MIM 3.7% smaller in area | -43.2 dBc at slow and 70 °C, -44.1 at slow, -45.2 at typical; cutoff 7.82 and 6.13 kHz at typical and slow | yes |
 
 The figures of attempts 2 and 3 come from `signoff sim signoff/lerlogfilter.toml thd` and `tones` at each corner (extracted core), those of attempt 3 with abstol at 1e-11 A. The figures of the final netlist at every corner and crossing are in the datasheet and in the corner crossings datasheet.
+
+## Listed misses
+
+The change was to be left out if it worsened a listed miss by more than a tenth. The figures before come from the last clean-clone sign-off run of the netlist without the lift bias, those after from `signoff run signoff/lerlogfilter.toml` of this netlist (extracted core).
+
+| Miss | Before | After |
+|---|---|---|
+| input-referred noise, 27 and 70 °C | 99.8 and 105.1 pA typical, 105.7 and 111.2 slow, 96.1 and 101.3 fast | 100.7 and 106.1, 107.4 and 113.0, 96.5 and 101.7 (at most +1.6%) |
+| wake-up settling | 162.1, 251.0 and 158.8 µs | 154.9, 146.4 and 130.5 µs |
+| input path at the end of the bias phase, slow | 0.818 | 0.864 |
+
+The ten-sample ranges of the mismatch rows changed more: the cutoff at typical from 6.90–9.23 to 5.89–9.97 kHz, the DC gain from −0.82–1.31 to −1.61–0.97 dB. The new devices of lf_src and lf_core take their own draws, so each seed draws different values for every device after them, and the two sets of ten samples are different samples. To compare like with like, the typical runs of both mismatch decks were run again by hand from the sign-off's run folders with the gate of the lift leg in lf_src tied to vdd, which turns the 2·I0 off and keeps every draw. Per sample, the DC gain moved by at most 0.012 dB (samples 2 to 10; sample 1 stopped with the leg on), and the cutoff as listed in the following table.
+
+| Sample | Lift leg off (kHz) | Lift leg on, sign-off run (kHz) | On over off |
+|---|--:|--:|--:|
+| 1 | 8.71 | stopped at the pd release | |
+| 2 | 7.88 | 7.58 | 0.963 |
+| 3 | 10.40 | 9.97 | 0.959 |
+| 4 | 8.58 | 8.18 | 0.954 |
+| 5 | 6.10 | 5.89 | 0.966 |
+| 6 | 9.12 | 8.75 | 0.959 |
+| 7 | 9.50 | 9.10 | 0.957 |
+| 8 | 8.06 | 7.74 | 0.961 |
+| 9 | 8.47 | 8.12 | 0.958 |
+| 10 | 8.51 | 8.14 | 0.957 |
+
+Every sample moves by 3.4 to 4.7%, so the spread over the samples scales with the cutoff and does not widen: samples 2 to 10 span a ratio of 1.706 with the leg off and 1.693 with it on. With the leg off the same draws already span 6.10 to 10.40 kHz, so the wider range against the earlier netlist comes from the new draws.
+
+Qlift and the capacitors, the other parts of the change, lie outside the loop equations or add 0.03% of area mismatch. The change therefore leaves the mismatch sensitivity as it was, and it was kept.
