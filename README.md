@@ -99,18 +99,18 @@ The time of each run at the typical corner, one thread, is listed in the followi
 
 | Bench | Time (s) | Bench | Time (s) |
 |---|---|---|---|
-| wake | 109 | tones | 127 |
-| channel | 122 | dcgain | 105 |
-| thd | 136 | stress | 99 |
-| wake_iso | 48 | wake_vdd_first | 133 |
-| wake_pd_again | 158 | wake_vddd_first | 130 |
-| supply | 97 | headroom | 98 at slow, the only corner it runs at |
-| noise | 62 and 76, at 27 and 70 °C | floquet | 163 at typical, 57 at slow, 78 at fast |
-| loops | 42 | startup | 15 |
-| pdown | 64 at fast | seqblock | 248 |
-| model | 45 | dynrange | 36 |
+| wake | 154 | tones | 138 |
+| channel | 169 | dcgain | 130 |
+| thd | 182, and 184 at slow and 70 °C | stress | 150 |
+| wake_iso | 73 | wake_vdd_first | 168 |
+| wake_pd_again | 204 | wake_vddd_first | 179 |
+| supply | 143 | headroom | 143 at slow, the only corner it runs at |
+| noise | 101 and 107, at 27 and 70 °C | floquet | 367 at typical, 60 at slow, 95 at fast |
+| loops | 55 | startup | 17 |
+| pdown | 84 at fast | seqblock | 323 |
+| model | 61 | dynrange | 44 |
 | logic | 3, at no corner | flow | 1 to read the reports, at no corner; the flow itself runs in `make` |
-| ten mismatch samples of tones and dcgain at three corners | 7,115 in all, 119 a run | | |
+| ten mismatch samples of tones and dcgain at three corners | 8,152 in all, 136 a run | | |
 
 The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2. The same decks ran at six crossings of process, passives, temperature and supply on an earlier netlist. On this netlist the tones bench ran at fourteen crossings, the sequencer block bench at two, and the whole-channel thd bench at every end of supply and temperature of the typical, slow and fast process and passives. They are recorded in doc/crossings.md. No crossing that was run misses a row, and the least THD margin, -43.2 dBc at the slow process and passives at 70 °C, is a row of the sign-off. The tones run at ff and bcs, 0 °C and 2.7 V stopped on the simulator's convergence test. The whole-channel DC gain and wake-up benches were not run at the crossings.
 
@@ -127,4 +127,4 @@ Two commands build and check everything on a fresh machine, and the others are r
 | `make plots` | redraws the datasheet's plots from runs of the tones and wake benches and from the sweeps, with gnuplot (Debian's gnuplot-nox), and the picture of lf_core's layout with KLayout; outside CI |
 | `make -j2 crossings` | runs the block decks of benches/blocks/ at the specification's corners and at the crossings of flow/crossings.toml, outside CI; `make crossings-seqblock`, `make crossings-tones` and `make crossings-thd` run those sign-off benches at the crossings named in CROSSING_CORNERS |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. A clean-clone `.ci/run` of this netlist with an empty HOME took 34.2 minutes of wall time and 220 CPU minutes on 8 cores, and ended in SIGNOFF PASS for lf_core and SIGNOFF OPEN for lerlogfilter. That misses the aim of 30 minutes and the cap of 200 CPU minutes, which keeps a run on a machine of 2 cores within 120 minutes. The causes and the savings made are in doc/failures/simulation-cost.md. `.ci/run` asks apt for Magic where it is missing; whether the distribution's package reads the kit's magicrc has not been tried. It stops with a message where OpenVAF, OpenROAD or KLayout is missing, because no package registry here serves them. The other tools are ngspice with its d_cosim module, Magic, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout, OpenVAF and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. A clean-clone `.ci/run` of this netlist with an empty HOME took 42.1 minutes of wall time and 275 CPU minutes (16,407 s user, 74 s system) on 8 cores, and ended in SIGNOFF PASS for lf_core and SIGNOFF OPEN for lerlogfilter. That misses the aim of 30 minutes and the cap of 200 CPU minutes, which keeps a run on a machine of 2 cores within 120 minutes; at that CPU time a machine of 2 cores would need over 120 minutes. The causes and the savings made are in doc/failures/simulation-cost.md. `.ci/run` asks apt for Magic where it is missing; whether the distribution's package reads the kit's magicrc has not been tried. It stops with a message where OpenVAF, OpenROAD or KLayout is missing, because no package registry here serves them. The other tools are ngspice with its d_cosim module, Magic, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout, OpenVAF and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.

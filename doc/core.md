@@ -64,7 +64,7 @@ I0 is proportional to absolute temperature, and the ΔVBE cell that sets it uses
 
 The junction capacitance of a 64-instance array (about 0.15 pF, estimated from the kit's model card) sits at each diode node. At the troughs of an 80% tone it carries a current that is no longer a product of collector currents, which adds distortion that grows with frequency. The Kuijstermans paper, Section 3.2, equations (7) and (8), gives the first-order effect of such a parasitic: a lower pole and an added zero.
 
-Capacitance from a stack node to a node that does not follow it carries a current that no loop equation accounts for. The largest such parts are the collector-base capacitance of the follower tops Q2t, Q4t and Q8t, whose collectors the cascodes hold while their bases swing, the collector-substrate junctions (about 2.9 fF an instance) and the wiring to vss. All the stack nodes ride on lift. With Qlift carrying only the loop currents, lift swung 75 mV peak to peak with an 80% tone, the core nodes 190 mV, and the THD reached −39.3 dBc at the slow process and passives at 70 °C. The 2·I0 of lf_src cuts lift's swing to about a third, and the rest of the nodes' swing is the logarithm of their own currents (doc/failures/thd-slow-hot-lift-swing.md).
+Capacitance from a stack node to a node that does not follow it carries a current that no loop equation accounts for. The largest such parts are the collector-base capacitance of the follower tops Q2t, Q4t and Q8t, whose collectors the cascodes hold while their bases swing, the collector-substrate junctions (about 2.9 fF an instance) and the wiring to vss. All the stack nodes ride on lift. If Qlift carried only the loop currents, lift would swing 75 mV peak to peak with an 80% tone and the core nodes 190 mV, which takes the THD over −40 dBc at the slow process and passives at 70 °C. The 2·I0 of lf_src cuts lift's swing to about a third, and the rest of the nodes' swing is the logarithm of their own currents (doc/failures/thd-slow-hot-lift-swing.md).
 
 ## 7 Mismatch
 

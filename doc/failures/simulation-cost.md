@@ -21,3 +21,7 @@ With the sign-off options at the default abstol of 1e-12 A in place of 1e-14 A, 
 The model, dynrange, logic and flow benches, the four planted faults, the routed cells view of the sequencer and the flow itself were added to CI. Three changes paid for part of them. The model and dynrange benches run the enabled analog channel without the sequencer, the shifters and lf_dsw (model/channel.spice), whose operating point takes about 10 s where the ready-view macro takes about 50 s, with the same cutoff and noise to four digits. Their block figures come from one .ac run, because every .ac or .op in ngspice solves its own operating point again. The dcgain deck reads two levels instead of three and stops at 550 µs instead of 700 µs, which saved little, because about 80% of every whole-channel run is the clocked wake-up (about 22 time points a clock cycle in a hand run of the slow dcgain deck). A clock from a B-source with smooth edges and no breakpoints cut the wake-up to 723 time points, but the solver then stepped over the clock edges, so the clock stays a PULSE source.
 
 Four clean-clone runs of `.ci/run` on the same machine took 206, 214, 230 and 220 CPU minutes and 33.5 to 34.2 minutes of wall time on 8 cores (the first overlapped a stray sign-off run, the third ran the two configurations side by side), against an aim of 30 minutes and a cap of 200 CPU minutes. The same tones runs took 3,730 s in one run and 4,526 s in another, so the CPU time of a whole run varies by about 10% with the machine's load. The cap is missed. The ready-view benches (noise, floquet) spend most of their time in gmin stepping. Nodesets of all 4,118 nodes of the converged point still ended in gmin stepping, with 2,114 iterations against 2,095 from the fitted nodesets (hand run of the noise deck at typical), so better nodesets do not shorten them. The remaining lever is fewer time points per clock cycle in the wake-up, which every whole-channel run and the 60 mismatch runs pay.
+
+## With the lift bias
+
+The clean-clone `.ci/run` of the netlist with the lift bias and the thd_slow_hot row took 42.1 minutes of wall time and 275 CPU minutes on 8 cores (16,407 s user and 74 s system), against 220 before. The times of each run are in the README. The new row adds one thd run (184 s), and the thd deck now runs with a truncation tolerance of 2, which cost about 13% more than 4 in hand runs at fast_cold_low (366 against 325 CPU s); the three-period THD saves about 40 s a run. Every other run took longer as well, including seqblock (323 s at typical against 248 s), whose circuits the change does not touch, and the mismatch samples (136 s a run against 119 s). Hand runs of the seqblock and floquet decks at typical on this machine, four at a time, took 267 and 194 CPU s with cshunt and 301 and 182 s without it, so cshunt does not explain the rise, and this machine runs the unchanged seqblock deck slower than the earlier one did under a heavier load. How much of the rise the netlist carries was not measured apart from the machine. The cap is missed by 75 CPU minutes; the next lever is still the wake-up's time points per clock cycle, which every whole-channel run and the 60 mismatch runs pay.
