@@ -131,7 +131,9 @@ proc show_parameters {parameters} {
 
 proc model_thd {name parameters modulations frequency} {
     global folder
-    set stop [expr {350e-6 + 3.0 / $frequency}]
+    set start   350e-6
+    set periods 3
+    set stop [expr {$start + double($periods) / $frequency}]
     set step [format %.4g [expr {min(0.5e-6, 0.5e-3 / $frequency)}]]
     set runs ""
     foreach modulation $modulations {
@@ -152,7 +154,7 @@ proc model_thd {name parameters modulations frequency} {
             catch {
                 set data [raw::read $raw {time i(vout)}]
                 set thd [signal::thd [dict get $data time] [dict get $data i(vout)] \
-                    $frequency 350e-6 3 10]
+                    $frequency $start $periods 10]
             }
         }
         lappend results [list $modulation $thd]
