@@ -14,8 +14,9 @@ Bin      0      iin    i = 0.5*ia()
 * abstol is 1e-11 A in this deck. With the sign-off default of 1e-12 A
 * the typical and slow runs stopped when pd rose again (20.10 and 20.17 us),
 * on the convergence test of an HBT of lf_bias
-* (doc/failures/fast-corner-release-stop.md); with 1e-11 A the typical run
-* went past that point (hand run of its run folder, stopped at 25 us).
+* (doc/failures/fast-corner-release-stop.md). With 1e-11 A all three
+* corners run to their end, and the fast run, which also ran with 1e-12 A,
+* settles at 140.21 us with either (signoff sim of each corner).
 .options klu abstol=1e-11
 .control
 set xtrtol=7

@@ -56,7 +56,7 @@ which is Frey's equation, the Mulder paper, Section V, equation (13). Hence
 
 ## 5 Capacitor values
 
-Q = 1/√2 needs C2/C1 = 2 + √3 = 3.732. The core uses C1 = 7.90 pF (a 0.24 pF fixed part and four 1.91 pF units behind the isolation switch) and C2 = 30.5 pF (1.83 pF fixed and fifteen units), a ratio of 3.87 and Q = 0.686. With I0 = 50 nA at 27 °C and 2·nf·UT = 52.6 mV, the equation gives f0 = 9.7 kHz (hand calculation, no parasitics). The transistors' cutoff lies about 20% lower, 7.8 kHz in the tones bench at the typical corner, partly because the operating currents of loop 2 lower ω0 and Q, as the failure note on the model's cutoff gap shows, and the units are sized from the measured cutoff so that the corners fall inside the specification's range of 6.0 to 10.5 kHz. Since lift carries its own bias, the capacitance of n_c2 and n_c1 to vss (junctions of Q6 and of the sink, switches and wiring, roughly 0.7 and 0.3 pF) adds to C2 and C1 in full. The fixed parts at first kept the same ratio, so that the core would stay a Butterworth section near 17·f0 while the switched parts are isolated during the wake-up. On the extracted core that section peaked by 1.40 at 20 kHz at the slow corner, because the poles of the junction arrays lie near it, so C1's fixed part is half that value, which damps it (doc/failures/iso-state-ringing.md).
+Q = 1/√2 needs C2/C1 = 2 + √3 = 3.732. The core uses C1 = 7.90 pF (a 0.24 pF fixed part and four 1.91 pF units behind the isolation switch) and C2 = 30.5 pF (1.83 pF fixed and fifteen units), a ratio of 3.87 and Q = 0.686. With I0 = 50 nA at 27 °C and 2·nf·UT = 52.6 mV, the equation gives f0 = 9.7 kHz (hand calculation, no parasitics). The transistors' cutoff lies about 20% lower, 7.8 kHz in the tones bench at the typical corner, partly because the operating currents of loop 2 lower ω0 and Q, as the failure note on the model's cutoff gap shows, and the units are sized from the measured cutoff so that the corners fall inside the specification's range of 6.0 to 10.5 kHz. Since lift carries its own bias, the capacitance of n_c2 and n_c1 to vss (junctions of Q6 and of the sink, switches and wiring) adds to C2 and C1 in full. The fixed parts at first kept the same ratio, so that the core would stay a Butterworth section near 17·f0 while the switched parts are isolated during the wake-up. On the extracted core that section peaked by 1.40 at 20 kHz at the slow corner, because the poles of the junction arrays lie near it, so C1's fixed part is half that value, which damps it (doc/failures/iso-state-ringing.md).
 
 I0 is proportional to absolute temperature, and the ΔVBE cell that sets it uses the same nf as the core's junctions, so UT and nf cancel from ω0. What remains is the temperature coefficient of the rppd resistor and of the MIM capacitors.
 
@@ -64,7 +64,7 @@ I0 is proportional to absolute temperature, and the ΔVBE cell that sets it uses
 
 The junction capacitance of a 64-instance array (about 0.15 pF, estimated from the kit's model card) sits at each diode node. At the troughs of an 80% tone it carries a current that is no longer a product of collector currents, which adds distortion that grows with frequency. The Kuijstermans paper, Section 3.2, equations (7) and (8), gives the first-order effect of such a parasitic: a lower pole and an added zero.
 
-Capacitance from a stack node to a node that does not follow it carries a current that no loop equation accounts for. The largest such parts are the collector-base capacitance of the follower tops Q2t, Q4t and Q8t, whose collectors the cascodes hold while their bases swing, the collector-substrate junctions (about 2.9 fF an instance) and the wiring to vss. All the stack nodes ride on lift. If Qlift carried only the loop currents, lift would swing 75 mV peak to peak with an 80% tone and the core nodes 190 mV, which takes the THD over −40 dBc at the slow process and passives at 70 °C. The 2·I0 of lf_src cuts lift's swing to about a third, and the rest of the nodes' swing is the logarithm of their own currents (doc/failures/thd-slow-hot-lift-swing.md).
+Capacitance from a stack node to a node that does not follow it carries a current that no loop equation accounts for. The largest such parts are the collector-base capacitance of the follower tops Q2t, Q4t and Q8t, whose collectors the cascodes hold while their bases swing, the collector-substrate junctions (cjcp, 1.5 fF an instance at zero bias in the kit's model card) and the wiring to vss. All the stack nodes ride on lift. If Qlift carried only the loop currents, lift would swing 75 mV peak to peak with an 80% tone and the core nodes 190 mV, which takes the THD over −40 dBc at the slow process and passives at 70 °C. The 2·I0 of lf_src cuts lift's swing to about a third, and the rest of the nodes' swing is the logarithm of their own currents (doc/failures/thd-slow-hot-lift-swing.md).
 
 ## 7 Mismatch
 
