@@ -481,6 +481,20 @@ foreach {name type w l drain gate source} $mos_list {
     rect $tie [expr {$xt - 0.35}] [expr {$bottom}] [expr {$xt + 0.35}] [expr {$top}]
     rect $tie_contact [expr {$xt - 0.15}] [expr {$bottom + 0.2}] [expr {$xt + 0.15}] [expr {$top - 0.2}]
     rect m1 [expr {$xt - 0.2}] [expr {$bottom + 0.15}] [expr {$xt + 0.2}] [expr {$top + 1.6}]
+
+    # A channel longer than the kit's 20 um latch-up reach (rule LU.b) leaves
+    # its middle too far from the end ties, so such an NMOS also gets a tie
+    # strip along its lower edge, 0.5 um below the gate's end cap.
+    if {$type eq "n" && $l > 20.0} {
+        set yb1 [expr {$bottom - 1.2}]
+        set yb2 [expr {$bottom - 0.5}]
+        set yc  [expr {($yb1 + $yb2) / 2.0}]
+        rect $tie [expr {$xt - 0.35}] $yb1 [expr {$xt + 0.35}] $bottom
+        rect $tie [expr {$xt - 0.35}] $yb1 $bx2 $yb2
+        rect $tie_contact [expr {$xt + 1.0}] [expr {$yc - 0.15}] [expr {$bx2 - 0.2}] [expr {$yc + 0.15}]
+        rect m1 [expr {$xt - 0.2}] [expr {$yc - 0.2}] [expr {$bx2 - 0.15}] [expr {$yc + 0.2}]
+        rect m1 [expr {$xt - 0.2}] [expr {$yc - 0.2}] [expr {$xt + 0.2}] [expr {$bottom + 0.15}]
+    }
     via12 $xt [expr {$top + 1.4}]
     via23 $xt [expr {$top + 1.4}]
     drop_m3 $tie_net $xt [expr {$top + 1.4}]

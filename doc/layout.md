@@ -15,6 +15,8 @@ The cell holds four regions, listed in the following table.
 | Track band | middle | one Metal4 track for every net that leaves a block |
 | MOS row | lower left | the 23 MOS devices with their tie strips, and Cz |
 
+Each NMOS of the MOS row has a substrate tie strip on its drain side and each PMOS a well tie. Mz, whose 40 µm channel is longer than the 20 µm latch-up reach of the kit's rule LU.b (SG13G2 Layout Rules, section 7.2), also has a substrate tie strip along its lower edge, 0.5 µm below the gate's end cap and as long as the device, so that the middle of its channel lies within a micrometre of a tie.
+
 Every net that joins two regions runs on its own Metal4 track, and each track ends at its last connection. Vertical wires reach the band on Metal3 from the junction blocks and the MOS row, and on TopMetal2 from the capacitor array, each with a via onto its own track only. The ports of lf_core are labelled on their tracks at the left end. iso has no device inside lf_core and keeps a short labelled track of its own.
 
 ## 2 Junction arrays
