@@ -57,20 +57,20 @@ The main figures are listed in the following table.
 |---|---|---|---|---|
 | channel rejection, 1 kHz over 32 kHz | 21.1 dB | 23.0 dB | 18.7 dB | signoff run |
 | -3 dB frequency, 10% multitone | 7.82 kHz | 6.13 kHz | 9.97 kHz | signoff run |
-| -3 dB frequency under mismatch, ten samples | 5.89 to 9.97 kHz, nine samples (sample 1 stops) | 4.51 to 8.13 kHz | 7.88 to 12.25 kHz | signoff run |
+| -3 dB frequency under mismatch, ten samples | 5.89 to 9.97 kHz, nine samples (sample 9 stops) | 4.51 to 8.13 kHz | 7.88 to 12.25 kHz | signoff run |
 | DC current gain | 0.18 dB | 0.34 dB | 0.09 dB | signoff run |
-| DC current gain under mismatch, ten samples | -1.61 to 0.97 dB, nine samples (sample 1 stops) | -1.58 to 1.14 dB | -1.61 to 0.75 dB | signoff run |
+| DC current gain under mismatch, ten samples | -1.61 to 0.97 dB, nine samples (sample 9 stops) | -1.58 to 1.14 dB | -1.61 to 0.75 dB | signoff run |
 | THD, 1 kHz at 80% | -45.2 dBc | -44.1 dBc | -45.7 dBc | signoff run |
 | THD, 1 kHz at 80%, 70 °C and 2.7 V | | -43.2 dBc | | signoff run (thd_slow_hot row) |
-| wake-up settling, 0.5·I0 input | 154.9 µs | 146.4 µs | 130.5 µs | signoff run |
-| input path at the end of the bias phase, over its final value | 1.018 | 0.864 | 0.999 | signoff run |
-| settling after pd asserted in the bias phase | 113.5 µs | 194.6 µs | 140.2 µs | signoff run |
+| wake-up settling, 0.5·I0 input | 154.9 µs | 146.5 µs | stops at 2.674 µs | signoff run |
+| input path at the end of the bias phase, over its final value | 1.018 | 0.864 | stops at 2.674 µs | signoff run |
+| settling after pd asserted in the bias phase | 113.4 µs | 194.8 µs | stops at 25.67 µs | signoff run |
 | settling after vdd, then vdd_d | 157.2 µs | 142.8 µs | 130.6 µs | signoff run |
 | settling after vdd_d, then vdd | 157.2 µs | 142.5 µs | 130.6 µs | signoff run |
 | output step over input step, iso held, 30 fF on each core node | 1.029 | 1.044 to 1.045 | 1.011 | signoff run |
 | output swing after the step, iso held | 0.12 to 0.13% | 0.38 to 0.41% | 0.12 to 0.14% | signoff run |
 | input-referred noise, 100 Hz to 10 kHz, 27 and 70 °C | 100.7 and 106.1 pA | 107.4 and 113.0 pA | 96.5 and 101.7 pA | signoff run |
-| Floquet exponent, 80% tone | -29,479 /s | -26,659 /s | -34,674 /s | signoff run |
+| Floquet exponent, 80% tone | -29,836 /s | -26,111 /s | -34,750 /s | signoff run |
 | largest HBT collector-emitter voltage | 1.06 V | 1.10 V | 0.96 V | signoff run |
 | least phase margin of every loop | 61.9° | 61.4° | 63.4° | signoff run |
 | enabled current, both supplies, less the kit cells' idle current | 1.365 µA | | | signoff run |
@@ -99,20 +99,20 @@ The time of each run at the typical corner, one thread, is listed in the followi
 
 | Bench | Time (s) | Bench | Time (s) |
 |---|---|---|---|
-| wake | 154 | tones | 138 |
-| channel | 169 | dcgain | 130 |
-| thd | 182, and 184 at slow and 70 °C | stress | 150 |
-| wake_iso | 73 | wake_vdd_first | 168 |
-| wake_pd_again | 204 | wake_vddd_first | 179 |
-| supply | 143 | headroom | 143 at slow, the only corner it runs at |
-| noise | 101 and 107, at 27 and 70 °C | floquet | 367 at typical, 60 at slow, 95 at fast |
-| loops | 55 | startup | 17 |
-| pdown | 84 at fast | seqblock | 323 |
-| model | 61 | dynrange | 44 |
-| logic | 3, at no corner | flow | 1 to read the reports, at no corner; the flow itself runs in `make` |
-| ten mismatch samples of tones and dcgain at three corners | 8,152 in all, 136 a run | | |
+| wake | 116 | tones | 105 |
+| channel | 138 | dcgain | 107 |
+| thd | 146, and 146 at slow and 70 °C | stress | 115 |
+| wake_iso | 58 | wake_vdd_first | 128 |
+| wake_pd_again | 168 | wake_vddd_first | 133 |
+| supply | 108 | headroom | 113 at slow, the only corner it runs at |
+| noise | 77 and 72, at 27 and 70 °C | floquet | 259 at typical, 60 at slow, 77 at fast |
+| loops | 47 | startup | 15 |
+| pdown | 69 at fast | seqblock | 248 |
+| model | 43 | dynrange | 36 |
+| logic | 3, at no corner | flow | under 1 to read the reports, at no corner; the flow itself runs in `make` |
+| ten mismatch samples of tones and dcgain at three corners | 6,232 in all, 103 a run | | |
 
-The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2. The same decks ran at six crossings of process, passives, temperature and supply on an earlier netlist. On this netlist the tones bench ran at fourteen crossings, the sequencer block bench at two, and the whole-channel thd bench at every end of supply and temperature of the typical, slow and fast process and passives. They are recorded in doc/crossings.md. No crossing that was run misses a row, and the least THD margin, -43.2 dBc at the slow process and passives at 70 °C, is a row of the sign-off. The tones run at ff and bcs, 0 °C and 2.7 V stopped on the simulator's convergence test. The whole-channel DC gain and wake-up benches were not run at the crossings.
+The block benches in benches/blocks/ are hand-run decks. Copy the kit's libs.tech/ngspice/.spiceinit into the folder they run from and set PDK=ihp-sg13g2. The same decks ran at six crossings of process, passives, temperature and supply on an earlier netlist. On this netlist the tones bench ran at fourteen crossings, the sequencer block bench at two, and the whole-channel thd bench at every end of supply and temperature of the typical, slow and fast process and passives. They are recorded in doc/crossings.md. No crossing that was run misses a row, and the least THD margin, -43.2 dBc at the slow process and passives at 70 °C, is a row of the sign-off. The whole-channel DC gain and wake-up benches were not run at the crossings.
 
 ## 4 Use
 
@@ -127,4 +127,4 @@ Two commands build and check everything on a fresh machine, and the others are r
 | `make plots` | redraws the datasheet's plots from runs of the tones and wake benches and from the sweeps, with gnuplot (Debian's gnuplot-nox), and the picture of lf_core's layout with KLayout; outside CI |
 | `make -j2 crossings` | runs the block decks of benches/blocks/ at the specification's corners and at the crossings of flow/crossings.toml, outside CI; `make crossings-seqblock`, `make crossings-tones` and `make crossings-thd` run those sign-off benches at the crossings named in CROSSING_CORNERS |
 
-The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. A clean-clone `.ci/run` of this netlist with an empty HOME took 42.1 minutes of wall time and 275 CPU minutes (16,407 s user, 74 s system) on 8 cores, and ended in SIGNOFF PASS for lf_core and SIGNOFF OPEN for lerlogfilter. That misses the aim of 30 minutes and the cap of 200 CPU minutes, which keeps a run on a machine of 2 cores within 120 minutes; at that CPU time a machine of 2 cores would need over 120 minutes. The causes and the savings made are in doc/failures/simulation-cost.md. `.ci/run` asks apt for Magic where it is missing; whether the distribution's package reads the kit's magicrc has not been tried. It stops with a message where OpenVAF, OpenROAD or KLayout is missing, because no package registry here serves them. The other tools are ngspice with its d_cosim module, Magic, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout, OpenVAF and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.
+The project needs the `signoff` tool, which judges every row of the specification in signoff/lerlogfilter.limits.toml against the benches in benches/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list in signoff/pending, with its reason. `.ci/run` installs what is missing, prints the pending list and calls `make test`. A clean-clone `.ci/run` of this netlist with an empty HOME took 33.2 minutes of wall time and 211 CPU minutes (12,605 s user, 61 s system) on 8 cores, and ended in SIGNOFF PASS for lf_core and SIGNOFF OPEN for lerlogfilter. That misses the aim of 30 minutes and the cap of 200 CPU minutes, which keeps a run on a machine of 2 cores within 120 minutes; at that CPU time a machine of 2 cores would need over 120 minutes. The causes and the savings made are in doc/failures/simulation-cost.md. `.ci/run` asks apt for Magic where it is missing; whether the distribution's package reads the kit's magicrc has not been tried. It stops with a message where OpenVAF, OpenROAD or KLayout is missing, because no package registry here serves them. The other tools are ngspice with its d_cosim module, Magic, Yosys, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout, OpenVAF and tclsh with tcllib, and the IHP SG13G2 PDK under $PDK_ROOT.

@@ -148,22 +148,22 @@ The whole-channel tones bench gives the -3 dB frequency at 10% modulation. The r
 | typical | 7.82 | sign-off run |
 | slow | 6.13 | sign-off run |
 | fast | 9.97 | sign-off run |
-| typical_cold_low | 7.68 | 167 |
-| typical_cold_high | 7.67 | 171 |
-| typical_hot_low | 7.98 | 159 |
-| typical_hot_high | 7.97 | 166 |
-| slow_cold_high | 6.12 | 182 |
-| slow_hot_low | 6.42 | 164 |
-| slow_hot_high | 6.41 | 169 |
-| fast_cold_low | stopped at 37.29 µs; 9.65 in a hand run of its folder with a truncation tolerance of 2 | 122 |
-| fast_cold_high | 9.64 | 162 |
-| fast_hot_low | 9.98 | 166 |
-| passive_slow | 6.46 | 180 |
-| passive_fast | 9.56 | 172 |
-| passive_slow_hot | 6.67 | 170 |
-| passive_fast_cold | 9.44 | 172 |
+| typical_cold_low | 7.68 | 153 |
+| typical_cold_high | 7.67 | 158 |
+| typical_hot_low | 7.98 | 150 |
+| typical_hot_high | 7.97 | 152 |
+| slow_cold_high | 6.12 | 164 |
+| slow_hot_low | 6.42 | 145 |
+| slow_hot_high | 6.41 | 174 |
+| fast_cold_low | 9.65 | 172 |
+| fast_cold_high | 9.64 | 171 |
+| fast_hot_low | 9.98 | 162 |
+| passive_slow | 6.46 | 173 |
+| passive_fast | 9.56 | 175 |
+| passive_slow_hot | 6.67 | 166 |
+| passive_fast_cold | 9.44 | 173 |
 
-The run at fast_cold_low stopped when pre rose, on the simulator's convergence test of an HBT of lf_bias, as the thd deck had with the same truncation tolerance (section 8 and the failure note on the fast-corner stops). The sign-off's tones deck keeps the tolerance of 7, because its 33 runs a sign-off carry most of the CPU time. The crossings span 6.12 to 9.98 kHz. slow_cold_high gives the lowest cutoff, 11 Hz under the slow corner (6.122 against 6.133 kHz) and 0.12 kHz above the limit, and fast_hot_low the highest, 10 Hz above the fast corner and 0.52 kHz under the limit. The cutoff rises by 3.4 to 4.7% from 0 to 70 °C at each process. In the core's equations UT cancels from ω0 and only the temperature coefficients of rppd and of the MIM capacitors remain (lf_core datasheet, section 5); how the rise splits between them was not measured. The passive crossings stay inside the span of the slow and fast corners, because the ss or ff MOS partly offsets the passives in I0 over C.
+The tones deck runs with a truncation tolerance of 7, because its 33 runs a sign-off carry most of the CPU time; every crossing ran through with it. The crossings span 6.12 to 9.98 kHz. slow_cold_high gives the lowest cutoff, 11 Hz under the slow corner (6.122 against 6.133 kHz) and 0.12 kHz above the limit, and fast_hot_low the highest, 10 Hz above the fast corner and 0.52 kHz under the limit. The cutoff rises by 3.4 to 4.7% from 0 to 70 °C at each process. In the core's equations UT cancels from ω0 and only the temperature coefficients of rppd and of the MIM capacitors remain (lf_core datasheet, section 5); how the rise splits between them was not measured. The passive crossings stay inside the span of the slow and fast corners, because the ss or ff MOS partly offsets the passives in I0 over C.
 
 ## 8 Whole-channel THD
 
@@ -175,10 +175,10 @@ The thd bench (benches/thd.sp) drives the whole channel, with lf_core from its e
 | slow (ss, wcs) | −44.07 dBc, slow | −44.05 dBc, slow_cold_high | −43.22 dBc, slow_hot_low and slow at 70 °C | −43.21 dBc, slow_hot_high and slow_cold_high at 70 °C |
 | fast (ff, bcs) | −46.62 dBc, fast_cold_low | −46.59 dBc, fast_cold_high | −45.80 dBc, fast_hot_low and fast_cold_low at 70 °C | −45.74 dBc, fast_cold_high at 70 °C, the fast corner's conditions |
 
-The typical corner itself (27 °C, 3.3 V) gives −45.19 dBc, and the same at 70 °C −44.61 dBc. Every crossing meets the row. The supply moves the THD by 0.04 dB at most, and 70 °C against 0 °C costs 0.8 to 0.9 dB at each process. The least margin is at the slow process and passives at 70 °C, −43.2 dBc, 3.2 dB inside the limit. Each command took 355 to 411 CPU s for its two runs and the netlist match. The deck runs with a truncation tolerance of 2: with 7 the run at fast_cold_low stopped when pre rose, and with 4 the run at fast_hot_low stopped at the reset release, as the failure note on the fast-corner stops describes.
+The typical corner itself (27 °C, 3.3 V) gives −45.19 dBc, and the same at 70 °C −44.61 dBc. Every crossing meets the row. The supply moves the THD by 0.04 dB at most, and 70 °C against 0 °C costs 0.8 to 0.9 dB at each process. The least margin is at the slow process and passives at 70 °C, −43.2 dBc, 3.2 dB inside the limit. Each command took 323 to 436 CPU s for its two runs and the netlist match. The deck runs with a truncation tolerance of 2: with 7 the run at fast_cold_low stopped when pre rose, and with 4 the run at fast_hot_low stopped at the reset release, as the failure note on the fast-corner stops describes.
 
 ## 9 Results
 
 No crossing that was run missed a row, and no crossing was added as a row of the sign-off configuration beyond the THD at the slow process and passives at 70 °C, which the sign-off judges as the thd_slow_hot row (−43.2 dBc, section 8). The worst cases that lie outside the specification's corners are the input path's error at the end of the bias phase (1.9% at slow_cold_high and fast_hot_low), the bias settling at slow_cold_high (31.6 µs), the core's DC gain and THD at passive_fast_cold, the move of n_c1 when the precharge ends at the hot crossings, the whole-channel THD at the slow process and passives at 70 °C, and the highest and lowest cutoffs of section 7. The first four come from the block decks of sections 2 to 6 and stand for the earlier netlist. Three block decks had stopped at the specification's own corners for numerical reasons before these runs, as described in the failure note on the block decks.
 
-Not run: the whole-channel wake-up and DC gain benches at the crossings, the block decks of sections 2 to 6 on this netlist, the mismatch deck pre.sp and the sequencer block at the passive crossings. The tones bench ran at all fourteen crossings, and its run at fast_cold_low stopped on the simulator's convergence test; the hand run of section 7 gives 9.65 kHz there. The thd bench ran at the ten crossings of section 8.
+Not run: the whole-channel wake-up and DC gain benches at the crossings, the block decks of sections 2 to 6 on this netlist, the mismatch deck pre.sp and the sequencer block at the passive crossings. The tones bench ran at all fourteen crossings, and the thd bench ran at the ten crossings of section 8.

@@ -72,7 +72,7 @@ The sign-off runs its benches at three corners, which move process, passives, te
 | slow    | ss  | wcs                        |     2.7 |                0 |      1.08 |
 | fast    | ff  | bcs                        |     3.6 |               70 |      1.32 |
 
-The mismatch runs use the kit's mismatch sections at each corner with ten fixed seeds. The corner crossings datasheet runs other combinations of process, passives, temperature and supply that the specification's ranges allow. On this netlist the whole-channel tones bench ran at fourteen crossings, the sequencer block bench at two, and the whole-channel THD bench at each end of supply and temperature of the typical, slow and fast process and passives; the block benches ran on an earlier netlist. No crossing that was run misses a row. The THD has the least margin at the slow process and passives at 70 °C, −43.2 dBc, which the sign-off judges as its own row (section 5.1). The whole-channel DC gain and wake-up benches were not run at the crossings, and the tones run at ff and bcs, 0 °C and 2.7 V stopped on the simulator's convergence test (corner crossings datasheet, sections 7 and 9).
+The mismatch runs use the kit's mismatch sections at each corner with ten fixed seeds. The corner crossings datasheet runs other combinations of process, passives, temperature and supply that the specification's ranges allow. On this netlist the whole-channel tones bench ran at fourteen crossings, the sequencer block bench at two, and the whole-channel THD bench at each end of supply and temperature of the typical, slow and fast process and passives; the block benches ran on an earlier netlist. No crossing that was run misses a row. The THD has the least margin at the slow process and passives at 70 °C, −43.2 dBc, which the sign-off judges as its own row (section 5.1). The whole-channel DC gain and wake-up benches were not run at the crossings (corner crossings datasheet, sections 7 and 9).
 
 ## 5 Electrical characteristics
 
@@ -89,7 +89,7 @@ Every figure in section 5 comes from the clean-clone sign-off run of this netlis
 | Channel rejection          | 1 kHz over 32 kHz at 40% each, from pd release | 21.1 dB | 23.0 dB    | 18.7 dB    | at least 15 dB      | met    |
 | Input-referred noise       | 100 Hz to 10 kHz, 27 °C                     | 100.7 pA   | 107.4 pA   | 96.5 pA    | at most 80 pA       | missed |
 | Input-referred noise       | 100 Hz to 10 kHz, 70 °C                     | 106.1 pA   | 113.0 pA   | 101.7 pA   | at most 80 pA       | missed |
-| Floquet exponent           | 5 kHz tone at 80% modulation                | −29,479 /s | −26,659 /s | −34,674 /s | at most −10,000 /s  | met    |
+| Floquet exponent           | 5 kHz tone at 80% modulation                | −29,836 /s | −26,111 /s | −34,750 /s | at most −10,000 /s  | met    |
 
 The hot THD row takes the slow corner's process and passives at 70 °C, the crossing of the specification's ranges with the least THD margin (corner crossings datasheet, section 8). The specification's stretch row asks for a −3 dB frequency of 7.0 to 9.0 kHz at every corner. It is met at typical and missed at slow and fast, and it gates nothing.
 
@@ -110,7 +110,7 @@ The enabled current is judged at typical and the power-down current at fast, as 
 
 ### 5.3 Mismatch
 
-The spread under mismatch is listed in the following table. The whole-channel rows give the lowest and highest of ten samples at each corner, and the follower offset comes from a block bench of lf_pre on its schematic. At typical the run of sample 1 stops in both decks at the pd release, on the simulator's convergence test (failure note on the fast-corner stops), so those rows give nine samples there and the sign-off reports them as not measured.
+The spread under mismatch is listed in the following table. The whole-channel rows give the lowest and highest of ten samples at each corner, and the follower offset comes from a block bench of lf_pre on its schematic. At typical the run of sample 9 stops in both decks 0.80 µs after the pd release, on the simulator's convergence test (failure note on the fast-corner stops), so those rows give nine samples there and the sign-off reports them as not measured.
 
 | Parameter                        | Typical          | Slow             | Fast              | Limit            | Result | Run |
 |----------------------------------|------------------|------------------|-------------------|------------------|--------|-----|
@@ -150,15 +150,15 @@ When pd falls, lf_dsw powers vdd_s and releases rst_b. The sequencer counts the 
 
 In the bias phase the boost branch of lf_bias starts I0, and the boost path of lf_in lifts the input regulation to its operating point. iso keeps the switched parts of C1 and C2 off the core, which runs on the fixed parts. In the precharge phase lf_pre copies the core nodes n_c1 and n_c2 onto the switched parts, with the input applied. iso then falls, the capacitors join the core at the copied voltages, and ready rises. After ready the sequencer stops its own clock. At 1.0 MHz ready rises about 60 µs after the release of pd. It marks the end of the sequence and not the settling of the output, which the table below gives.
 
-The wake-up figures are listed in the following table. Settling is the time from the release of pd until the output stays within 1% of I0 of its final value, with a 0.5·I0 DC input and both capacitors at 0 V at the start. All rows come from the clean-clone sign-off run of this netlist.
+The wake-up figures are listed in the following table. Settling is the time from the release of pd until the output stays within 1% of I0 of its final value, with a 0.5·I0 DC input and both capacitors at 0 V at the start. All rows come from the clean-clone sign-off run of this netlist. At fast the wake run stops 0.67 µs after the pd release (2.674 µs), and the run with pd asserted again 0.67 µs after the second release (25.67 µs), both on the simulator's convergence test (failure note on the fast-corner stops), so the sign-off reports those rows as not measured.
 
 | Parameter                                            | Typical        | Slow           | Fast        | Limit          | Result |
 |------------------------------------------------------|---------------:|---------------:|------------:|----------------|--------|
-| Settling after pd release                            | 154.9 µs       | 146.4 µs       | 130.5 µs    | at most 150 µs | missed at typical |
+| Settling after pd release                            | 154.9 µs       | 146.5 µs       | stops       | at most 150 µs | missed at typical |
 | Settling, vdd ramped before vdd_d                    | 157.2 µs       | 142.8 µs       | 130.6 µs    | at most 150 µs | missed at typical |
 | Settling, vdd_d ramped before vdd                    | 157.2 µs       | 142.5 µs       | 130.6 µs    | at most 150 µs | missed at typical |
-| Settling, pd asserted again in the bias phase        | 113.5 µs       | 194.6 µs       | 140.2 µs    | at most 150 µs | missed at slow |
-| Input path at the end of the bias phase, over its final value | 1.018 | 0.864          | 0.999       | 0.9 to 1.1     | missed at slow |
+| Settling, pd asserted again in the bias phase        | 113.4 µs       | 194.8 µs       | stops       | at most 150 µs | missed at slow |
+| Input path at the end of the bias phase, over its final value | 1.018 | 0.864          | stops       | 0.9 to 1.1     | missed at slow |
 | Output step over input step, iso held, 30 fF on each core node | 1.029 | 1.044 to 1.045 | 1.011 | 0.95 to 1.05 | met |
 | Output swing after the step, iso held                | 0.12 to 0.13%  | 0.38 to 0.41%  | 0.12 to 0.14% | at most 1%   | met    |
 | vdd_s over vdd_d where rst_b crosses half of vdd_s   | 0.998          | 0.999          | 0.998       | at least 0.9   | met    |
@@ -178,7 +178,7 @@ Figure 2 shows the output current after the release of pd with a 0.5·I0 DC inpu
 
 ![Wake-up](wake.png)
 
-Figure 2. Wake-up at the three corners, from the schematic with lf_core from its extracted layout. Runs `signoff sim signoff/lerlogfilter.toml wake --corner CORNER --samples 0 --out build/plots/wake_CORNER` for typical, slow and fast, drawn by flow/plots.tcl through `make plots`. The settling times in the legend are those of the bench's own post-processing, and they equal the sign-off figures of section 6.
+Figure 2. Wake-up at the three corners, from the schematic with lf_core from its extracted layout. Runs `signoff sim signoff/lerlogfilter.toml wake --corner CORNER --samples 0 --out build/plots/wake_CORNER` for typical, slow and fast, drawn by flow/plots.tcl through `make plots`. The settling times in the legend are those of the bench's own post-processing. The runs are those of the netlist before the substrate tie strip along Mz, whose extracted core had 0.63 fF less from cz to vss: the settling times at typical and slow are within 0.1 µs of section 6, and on this netlist the run at fast stops 0.67 µs after the release, so its curve has not been drawn again.
 
 Figure 4 shows the model's THD at 1 kHz against the modulation at the three corners. Below 95% the model's distortion comes only from the base-emitter parasitic and stays under −55 dBc. Above 100% the class-A input current turns negative for part of each period, and the THD rises steeply through −40 dBc at 101 to 102%.
 
@@ -233,11 +233,11 @@ The sign-off ends in SIGNOFF OPEN. The rows that are missed are listed in the fo
 
 | Row | Status | Reason |
 |-----|--------|--------|
-| −3 dB frequency under mismatch | missed | The samples span 5.89 to 9.97 kHz at typical, 4.51 to 8.13 kHz at slow and 7.88 to 12.25 kHz at fast. The 2·I0 sink at the C1 node dominates the spread (lf_core datasheet, section 7, and the failure note on the cutoff spread from the 2·I0 sink). The run of sample 1 at typical stops at the pd release, so the sign-off reports the row as not measured. |
-| DC current gain under mismatch | missed | The samples reach −1.61, −1.58 and −1.61 dB at typical, slow and fast, and 0.75 to 1.14 dB at the high end. The sources are those of the cutoff spread, and sample 1 at typical stops as there. |
+| −3 dB frequency under mismatch | missed | The samples span 5.89 to 9.97 kHz at typical, 4.51 to 8.13 kHz at slow and 7.88 to 12.25 kHz at fast. The 2·I0 sink at the C1 node dominates the spread (lf_core datasheet, section 7, and the failure note on the cutoff spread from the 2·I0 sink). The run of sample 9 at typical stops 0.80 µs after the pd release, so the sign-off reports the row as not measured. |
+| DC current gain under mismatch | missed | The samples reach −1.61, −1.58 and −1.61 dB at typical, slow and fast, and 0.75 to 1.14 dB at the high end. The sources are those of the cutoff spread, and sample 9 at typical stops as there. |
 | Input-referred noise | missed | 96 to 113 pA against 80 pA at every corner and both temperatures. The loop 2 divider, the 2·I0 sink and the I0 copies carry most of it. The changes that could meet the row are estimated in the input-referred noise datasheet, sections 3 and 4. |
 | Wake-up settling | missed at typical | 154.9 µs at typical. Loop 2 starts slowly at every corner. A Cz of a quarter of its size gave 136.0 µs at typical but broke two rows that were met. The follower offsets are 6.1 and 6.6 mV at three sigma against the 0.6 mV that the wake-up allows. |
 | Wake-up settling with either supply first | missed at typical | 157.2 µs at typical, for the same causes as the wake-up settling. |
-| Wake-up settling with pd asserted again | missed at slow | 194.6 µs at slow. Why the slow corner settles later after a second release than after the first has not been isolated. |
+| Wake-up settling with pd asserted again | missed at slow | 194.8 µs at slow. Why the slow corner settles later after a second release than after the first has not been isolated. |
 | Input path at the end of the bias phase | missed at slow | 0.864 at slow, where the core is still far from its operating point when the bias phase ends. |
 | Whole wake-up of the sequencer block | not run in the sign-off | The whole wake-up of lf_dsw, the kit cells and the shifters needs about an hour a corner and stopped on a NaN of the kit cells at 30.75 µs (failure note on the sequencer block bench stopping on a NaN). The sign-off's block bench judges the wake-up into the bias phase only. |

@@ -46,3 +46,15 @@ With abstol at 1e-12 A and cshunt at 1e-18 F, the sign-off options, `signoff run
 | tones at fast_cold_low, crossings | 37.29 µs, when pre rose | none in the deck, for the same reason; a hand run of its folder with a truncation tolerance of 2 ran through and gave 9.65 kHz. |
 
 None of these is a cure: which run stops still moves with small changes of the netlist and of the options, and a changed option is judged by the runs it was tried on.
+
+## Runs that stop now
+
+In the clean-clone sign-off run of this netlist, whose extracted core has a substrate tie strip along Mz and 0.63 fF more from cz to vss than the netlist above, four runs stop on the convergence test, each 0.67 to 0.80 µs after a pd release. They are listed in the following table. Every other run of the sign-off ran to its end, sample 1 at typical among them.
+
+| Run | Stop |
+|---|---|
+| tones and dcgain, mismatch sample 9 at typical | 2.802 µs, on node vbpc |
+| wake at fast (rows wake and wake_input_path) | 2.674 µs, naming an HBT of lf_core |
+| wake_pd_again at fast | 25.67 µs, after the second release, naming Q1 of lf_bias |
+
+The wake and wake_pd_again decks at fast ran through on the netlist without the strip on the same machine (130.48 and 140.21 µs, `signoff sim` of each deck at fast), and stopped with it, with nothing else changed. A change of 0.63 fF on one node of the core is enough to move the stops, which is why the options above are not a cure. The same change let the tones run at the crossing fast_cold_low, which had stopped at 37.29 µs, run to its end (9.65 kHz, `make crossings-tones`), and every tones and thd crossing of the corner crossings datasheet, sections 7 and 8, ran through. The rows of these runs were already missed at another corner and stand on the pending list.

@@ -25,3 +25,7 @@ Four clean-clone runs of `.ci/run` on the same machine took 206, 214, 230 and 22
 ## With the lift bias
 
 The clean-clone `.ci/run` of the netlist with the lift bias and the thd_slow_hot row took 42.1 minutes of wall time and 275 CPU minutes on 8 cores (16,407 s user and 74 s system), against 220 before. The times of each run are in the README. The new row adds one thd run (184 s), and the thd deck now runs with a truncation tolerance of 2, which cost about 13% more than 4 in hand runs at fast_cold_low (366 against 325 CPU s); the three-period THD saves about 40 s a run. Every other run took longer as well, including seqblock (323 s at typical against 248 s), whose circuits the change does not touch, and the mismatch samples (136 s a run against 119 s). Hand runs of the seqblock and floquet decks at typical on this machine, four at a time, took 267 and 194 CPU s with cshunt and 301 and 182 s without it, so cshunt does not explain the rise, and this machine runs the unchanged seqblock deck slower than the earlier one did under a heavier load. How much of the rise the netlist carries was not measured apart from the machine. The cap is missed by 75 CPU minutes; the next lever is still the wake-up's time points per clock cycle, which every whole-channel run and the 60 mismatch runs pay.
+
+## With the substrate tie strip along Mz
+
+The clean-clone `.ci/run` of the netlist with a substrate tie strip along Mz took 33.2 minutes of wall time and 211 CPU minutes on 8 cores (12,605 s user and 61 s system). That netlist differs from the one above by 0.63 fF from cz to vss. Its wake and wake_pd_again runs at fast stop 0.67 µs after a release (failure note on the fast-corner stops) and took 36 and 92 s against 116 and 168 s at typical, which saves about 160 s; the mismatch runs took 103 s a run against 136 s, and seqblock 248 s against 323 s, with circuits that did not change. Most of the drop from 275 CPU minutes is therefore the machine, not the netlist. The cap is missed by 11 CPU minutes, and the aim of 30 minutes by 3.2 minutes.

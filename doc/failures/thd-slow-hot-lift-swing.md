@@ -39,7 +39,7 @@ The figures of attempts 2 and 3 come from `signoff sim signoff/lerlogfilter.toml
 
 ## Listed misses
 
-The change was to be left out if it worsened a listed miss by more than a tenth. The figures before come from the last clean-clone sign-off run of the netlist without the lift bias, those after from `signoff run signoff/lerlogfilter.toml` of this netlist (extracted core).
+The change was to be left out if it worsened a listed miss by more than a tenth. The figures before come from the last clean-clone sign-off run of the netlist without the lift bias, those after from `signoff run signoff/lerlogfilter.toml` of the netlist with the lift bias, before the substrate tie strip along Mz (extracted core).
 
 | Miss | Before | After |
 |---|---|---|
